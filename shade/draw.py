@@ -2,6 +2,8 @@
 # draw.py : slice frame and device drawing with klayout.db
 # ----------------------------------------------------------------------------
 
+import math
+
 import klayout.db as db
 
 from shade.layers import GDS
@@ -110,6 +112,14 @@ class Slice:
 
     # ------------------------------------------------------------------ devices
 
+    def stack(self, tokens, left=None):
+        """A Stack placed at left, or centred in the slice."""
+        if left is None:
+            width = Stack(self.r, self.t.length_n, tokens).width
+            grid = self.r.nm("grid")
+            left = (self.width - width) // 2 // grid * grid
+        return Stack(self.r, self.t.length_n, tokens, left)
+
     def contact(self, x, y):
         half = self.r.nm("Cnt.a") // 2
         self.box("Cont", x - half, y - half, x + half, y + half)
@@ -152,6 +162,14 @@ class Slice:
         self.metal1(*strip)
         return strip
 
+    def to_rail(self, strip):
+        """Extend a source strip to the rail nearer to it."""
+        x1, y1, x2, y2 = strip
+        if y2 < self.t.nwell_bottom:
+            self.metal1(x1, 0, x2, y2)
+        else:
+            self.metal1(x1, y1, x2, self.height)
+
     def poly_contact(self, x, y):
         """Contact on a gate line in the middle gap, covered by Metal1."""
         size = self.r.nm("Cnt.a")
@@ -169,6 +187,19 @@ class Slice:
         side = half_via + self.r.nm("V1.c")
         end = half_via + self.r.nm("V1.c1")
         return (x - side, y - end, x + side, y + end)
+
+    def pad(self, *boxes):
+        """Metal1 over all boxes, grown in y to the Metal1 area rule."""
+        x1 = min(b[0] for b in boxes)
+        y1 = min(b[1] for b in boxes)
+        x2 = max(b[2] for b in boxes)
+        y2 = max(b[3] for b in boxes)
+        grid = self.r.nm("grid")
+        need = math.ceil(self.r.um("M1.d") * 1e6 / (x2 - x1) / (2 * grid)) * 2 * grid
+        if y2 - y1 < need:
+            grow = (need - (y2 - y1)) // 2
+            y1, y2 = y1 - grow, y2 + grow
+        return x1, y1, x2, y2
 
     def pin(self, name, x1, y1, x2, y2):
         self.metal1(x1, y1, x2, y2)

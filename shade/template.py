@@ -67,6 +67,15 @@ class Template:
         return max(self.psd_tie_side, needed)
 
 
+def number(table, key, path, whole=False):
+    value = table[key]
+    kinds = (int,) if whole else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds) or value <= 0:
+        kind = "a positive whole number" if whole else "a positive length"
+        raise TemplateError(f"slice template {path}: {key} = {value!r} is not {kind}")
+    return value
+
+
 def load(path=TEMPLATE, rules=None):
     rules = rules or rule_table.load()
     path = Path(path)
@@ -75,17 +84,20 @@ def load(path=TEMPLATE, rules=None):
     try:
         data = tomllib.loads(path.read_text())
         site, rail, tie, device, pin = (data[k] for k in ("site", "rail", "tie", "device", "pin"))
-        pitch = um_to_nm(site["pitch"])
-        track = um_to_nm(site["track"])
-        height = site["tracks"] * track
-        rail_width = um_to_nm(rail["width"])
-        tie_activ = um_to_nm(tie["activ"])
-        length_n = um_to_nm(device["length_n"])
-        length_p = um_to_nm(device["length_p"])
-        pin_offset = um_to_nm(pin["track_offset"])
+        pitch = um_to_nm(number(site, "pitch", path))
+        track = um_to_nm(number(site, "track", path))
+        height = number(site, "tracks", path, whole=True) * track
+        rail_width = um_to_nm(number(rail, "width", path))
+        tie_activ = um_to_nm(number(tie, "activ", path))
+        length_n = um_to_nm(number(device, "length_n", path))
+        length_p = um_to_nm(number(device, "length_p", path))
+        row_n = um_to_nm(number(device, "row_n", path))
+        pin_offset = um_to_nm(number(pin, "track_offset", path))
         name = site["name"]
     except (KeyError, TypeError, tomllib.TOMLDecodeError) as error:
         raise TemplateError(f"slice template {path} is incomplete or garbled: {error}") from None
+    if not isinstance(name, str) or not name:
+        raise TemplateError(f"slice template {path}: site name is not a string")
 
     if length_n < rules.nm("Gat.a3") or length_p < rules.nm("Gat.a4"):
         raise TemplateError("gate lengths are below Gat.a3 or Gat.a4")
@@ -102,7 +114,7 @@ def load(path=TEMPLATE, rules=None):
     # middle gap split between the NWell rules
     gap = rules.nm("NW.d1") + rules.nm("NW.c1")
     rows = p_top - n_bottom - gap
-    n_width = um_to_nm(device["row_n"])
+    n_width = row_n
     if n_width <= 0 or n_width >= rows:
         raise TemplateError(f"row_n {n_width} nm does not fit the {rows} nm left for both device rows")
     n_top = n_bottom + n_width

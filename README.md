@@ -1,0 +1,80 @@
+# shade33
+
+## 1. Library
+
+shade33 is a thick-oxide 3.3 V standard-cell library for the IHP SG13G2 kit. Every transistor is an
+sg13_hv_nmos or an sg13_hv_pmos. Every layout is drawn by a klayout.db generator that reads the kit's
+table of rule values and places no PCell. The library serves 3.3 V control islands, and it exists for
+the study of production defects in hardened latches.
+
+The first release holds five cells. They are an inverter, a two-input NAND, a plain D latch as the
+unhardened reference, a TMR latch and a HiPeR-style latch. The buffer, tie, fill and tap cells that the
+routed block needs are built alongside them.
+
+## 2. Operation
+
+Both commands run from the repository root. They are listed in the table below.
+
+| Command      | Result                                                                                  |
+|--------------|-----------------------------------------------------------------------------------------|
+| `make`       | Makes the venv .venv, then builds every view from source, the GDS into build/gds and the LEF into build/lef. |
+| `make check` | Runs `make`, then the unit tests, then `signoff run signoff/shade33.toml` whole, and fails when sign-off fails. |
+
+The venv is made with the machine's python3 and is rebuilt only when pyproject.toml changes. `make test`
+runs the unit tests alone. `make lef-update` copies build/lef/shade33.lef to lef/shade33.lef, the
+committed view. `make clean` removes build/. CI runs .ci/run, which installs every package it uses and
+then runs `make check`.
+
+## 3. Sign-off
+
+The installed `signoff` command is the project's sign-off. The project needs it, but it is not part of
+this repository. signoff/shade33.toml configures it for a cell library on the ihp-sg13g2 kit, and each
+run writes its reports to build/signoff/shade33.
+
+The verdict is the last line of the run, as given in the table below.
+
+| Last line    | Exit code | Meaning                                            |
+|--------------|-----------|----------------------------------------------------|
+| SIGNOFF PASS | 0         | Every check passed. Only this run is signed off.   |
+| SIGNOFF OPEN | 0         | Every failure of the run is listed in signoff/pending. |
+| SIGNOFF FAIL | 1         | The run failed, and `make check` fails with it.    |
+
+signoff/pending is the one list of unmet figures. It also lists every cell, bench row and fault of the
+plan that is not built yet, so it is empty only when all of them are built. `make check` prints it
+before sign-off starts.
+
+## 4. Repository
+
+The folders of the repository are listed in the table below. The folders lib/, verilog/ and block/
+appear with the characteriser and the routed block.
+
+| Folder               | Holds                                                                            |
+|----------------------|----------------------------------------------------------------------------------|
+| shade/               | The Python package with rules, template, generators, LEF, characteriser, Verilog, datasheet and study. |
+| slice/               | The slice template, template.toml.                                               |
+| cells/               | The CDL schematics, one a cell.                                                  |
+| lef/, lib/, verilog/ | The committed views.                                                             |
+| block/               | RTL, constraints, flow configuration and platform of the routed block.           |
+| signoff/             | shade33.toml, the copy of the locked limits, and pending.                        |
+| doc/                 | slice.rst, design_review.rst, the datasheets and the study report.               |
+| tests/               | Unit tests, with their own inputs in cases/, files from elsewhere in fixtures/ and deliberate test bugs in faults/. |
+| build/               | Every generated view and report. It is never committed.                          |
+
+## 5. Machine
+
+The project uses the tools installed on the machine, which are listed in the table below. CI installs
+none of them.
+
+| Tool                   | Used for                                                     |
+|------------------------|--------------------------------------------------------------|
+| ngspice                | Characterisation and the study benches, with the kit's models. |
+| KLayout                | Layout checks in sign-off. The generators use its Python module from PyPI. |
+| Magic                  | Extraction of the cell layouts.                              |
+| netgen                 | Comparison of layout against the CDL schematics.             |
+| Yosys                  | Synthesis of the routed block.                               |
+| OpenROAD               | Placement and routing of the routed block.                   |
+| OpenROAD-flow-scripts  | The flow that drives Yosys and OpenROAD for the routed block. |
+
+PDK_ROOT must name the folder that holds the ihp-sg13g2 kit. The generators read the rule table
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json where it lies.
+Python 3.11 with klayout, numpy and pytest from PyPI runs in the venv that `make` creates.
