@@ -1,0 +1,171 @@
+=====================
+shade33 design review
+=====================
+
+This document keeps the findings of the reviews of the plan, with the fix as the project applies it and
+the test or run that covers each one. Where the part that a finding concerns is not built yet, the
+covering item is the row of signoff/pending that stands for it, given by its key. Keys that begin with
+shade33: are sign-off items, and keys that begin with study: or review: are the project's own rows.
+
+
+1. Design review of the plan
+============================
+
+The findings of shade33 design review of the plan, section 2, are listed in the table below. The
+reviewers R1, R2 and R3 looked for failures in ordinary operation, at limits and mode changes, and
+against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 24 7 27 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix as applied
+     - Covered by
+   * - 1
+     - SEV of the plain latch capped at 50% (R1, R2, R3)
+     - Counted per net, polarity and state, half of the strikes push a node towards its own rail and
+       cannot upset. Stand-in latches reached 35% at tt, ss and ff, so a row sev_dlat >= 50 failed.
+     - high
+     - A fault is a net and a polarity, struck in both stored states, and upsets when either state
+       does (shade33 library architecture, section 7.3). The locked row strike_dlat binds the strike
+       strength instead, and the SEV of the plain latch is recorded without a bound.
+     - shade33:spec:strike_dlat at tt, ss and ff. study:tiny_netlist checks the counting.
+   * - 2
+     - Shared GATE complement upsets hardened latches (R1, R2, R3)
+     - A 101 fC negative strike on a shared GATE_N, with 0 stored and D at 1, opened the input switches
+       for about 100 ps. All three TMR copies flipped at tt and ss, giving SEV 1.7% against a limit
+       of 0.
+     - high
+     - No internal net gates more than one redundant store. Each TMR copy and each HiPeR loop has its
+       own GATE inverter, so the TMR latch has about 48 FETs and the HiPeR-style latch about 22.
+     - shade33:spec:sev_dlattmr and shade33:spec:sev_dlathiper at tt, ss and ff, with the GATE_N
+       strikes named in the bench output.
+   * - 3
+     - Quarter-cycle detection lets transparent-in-hold defects escape (R2)
+     - With D at both values during hold, each half of the hold phase was 5 ns. A GATE_N-to-VSS bridge
+       was wrong for 4.71 ns and an n1-to-D bridge for 4.98 ns, just under the 5 ns threshold.
+     - high
+     - Each stored value is held with D at the opposite level for the whole hold phase, so a latch
+       that stays transparent is wrong for about 9 ns.
+     - study:tiny_netlist, whose GATE complement to VSS bridge must be detected, and
+       study:detection_rule at 4.9 ns and 5.1 ns.
+   * - 4
+     - dc_dlat >= 85 unreachable at 3.3 V (R2, R3)
+     - 13 of the 47 defects of a stand-in plain latch escape any test. They include the four keeper
+       opens, whose 10 MOhm still carries 0.33 uA against 0.12 pA of leakage, and seven same-level
+       bridges. The best DC was 72.3%.
+     - high
+     - The DC rows are stretch rows that are printed and gate nothing. The deliberate test bug that drops
+       the internal-to-external bridges is caught by exact figures, the defect count of the plain
+       latch (47, or 22 with the bug) and the hand-checked tiny netlist.
+     - shade33:spec:defects_dlat, and study:fault_drop_external_bridges for the [[fault]] against
+       spec:defects_dlat and the command fault against study:tiny_netlist. The stretch row dc_dlat
+       is printed.
+   * - 5
+     - NWell encloses the ntap by only 0.47 um (R1, R2, R3)
+     - The ntap reaches 0.15 um past the top edge. A probe slice whose NWell stopped 0.62 um past the
+       edge failed NW.e1 (0.62 um) in the kit's deck, and at 0.77 um it was clean.
+     - high
+     - The template draws NWell 0.77 um past the top edge, the ntap half plus NW.e1, and 0.62 um past
+       both side edges.
+     - signoff drc and abutment on every cell. The seven built cells pass both. Latches not built yet stand
+       as shade33:drc:shade33_dlat_1, shade33:abutment:shade33_dlat_1 and the like.
+   * - 6
+     - pSD area of a one-pitch slice below pSD.k (R1)
+     - The ptap pSD band of shade33_fill_1 would be 0.54 x 0.36 um, which is 0.194 um2 against
+       0.25 um2.
+     - high
+     - In a one-pitch slice the template extends the ptap pSD band 0.11 um past both side edges, which
+       gives 0.252 um2.
+     - signoff drc on shade33_fill_1.
+   * - 7
+     - No buffer or tie cell for the routed block (R1, R2)
+     - With only an inverter and a NAND2, the flow's repair_design, buffer_ports and repair_timing
+       stopped with RSZ-0022, no buffers found. The flow's synthesis reads the tie cells in every run.
+     - high
+     - shade33_buf_1, shade33_tiehi and shade33_tielo are built with the first cells, before the
+       routed block.
+     - The three cells are built and judged by signoff with the other cells. The routed block is
+       pending as shade33:routed.
+   * - 8
+     - Strike verdict taken before an escaped open has settled (R3)
+     - A 10 MOhm open in one TMR copy settles with about 140 ns. A strike 3 ns into hold read as an
+       upset 2 ns later and recovered by itself after 92 ns.
+     - medium
+     - Each strike starts from the settled hold state, an operating point with GATE low and nodesets
+       for the stored value. The verdict is taken 1 us after the strike, the 2 ns verdict is recorded,
+       and strikes whose two verdicts differ are counted apart.
+     - study:settled_verdict, a tiny-netlist case whose two verdicts differ.
+   * - 9
+     - ngspice can step over the strike (R3)
+     - With a 1 ns maximum step an EXP strike source was skipped, and the node peaked at 0.09 V instead
+       of 5.47 V.
+     - medium
+     - The strike is a PWL source.
+     - study:strike_charge, which integrates the simulated current and requires the charge within 2%
+       of Q_strike.
+   * - 10
+     - CI budget tighter than planned (R3)
+     - A TMR transient takes 0.66 s against 0.19 s for the plain latch, so characterisation takes
+       about 36 CPU minutes instead of 20, and CI about 46 minutes on 2 cores.
+     - medium
+     - The budget table of shade33 library architecture, section 6, uses the measured figures. Each
+       issue that adds flow or simulation work reports its stage's CPU and wall minutes, and runs
+       .ci/run once on two cores before it lands.
+     - The closing note of each such issue, and the budget table.
+
+
+2. Second review of the plan
+============================
+
+A second review of the plan, made by reading it without simulation, found the three cases in the table
+below. All of them concern latches that are not built yet. Each fix is therefore a rule that the later
+bench or characteriser must follow, and the pending rows keep it open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The strike bench never hits Q of the HiPeR-style latch
+     - With about 22 FETs the latch has no output inverter, so Q is the storage node of the second loop.
+       A strike that pulls Q from 1 to 0 flips the feedback inverter, the C-element's inputs then
+       disagree and it stops driving, and Q stays upset. Since shade33 library architecture, section
+       7.3, strikes only internal nets, sev_dlathiper could read 0% on a latch that fails.
+     - high
+     - The sev_pct of both hardened latches strikes Q in both polarities as well as the internal nets.
+       The HiPeR-style C-element takes its inputs from two stores that do not depend on Q, so that it
+       restores Q.
+     - shade33:spec:sev_dlathiper, shade33:spec:sev_dlattmr and review:strike_q. The strike benches
+       seu_dlathiper and seu_dlattmr must list Q among their faults.
+   * - S2
+     - A redundant store may capture the wrong value unseen
+     - Near the closing edge of GATE the three TMR copies can capture different values. The voter hides
+       the odd copy at Q, so the setup or hold search passes, and one later strike on a good copy then
+       upsets Q.
+     - medium
+     - Every setup, hold and pulse-width search of a hardened latch requires each redundant store, as
+       well as Q, to hold the correct value after GATE closes. The Liberty gives the worst limit found.
+     - review:store_capture and shade33:liberty:\*. The characteriser must probe each store by its
+       schematic net name in the extracted netlist.
+   * - S3
+     - The SEV of a defective latch is undefined when its hold state is not the stored value
+     - With a keeper C-element input bridged to VDD, the strike run starts from an operating point at
+       which leakage rather than the stored value decides Q, so the verdict of the strike means
+       nothing.
+     - medium
+     - Each strike run writes its state through GATE and lets it settle. Every strike is compared with
+       an unstruck run of the same defective cell, and defects that lose the state without a strike
+       are reported as a separate class, with the SEV given to that class stated in the summary.
+     - review:defective_state, study:defects_dlattmr and study:defects_dlathiper. The defect benches
+       must write and settle the state before each strike and keep the unstruck run beside it.
