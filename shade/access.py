@@ -11,6 +11,7 @@ import klayout.db as db
 
 from shade import lef
 from shade import template as slice_template
+from shade.gds import read_cell
 from shade.layers import GDS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,21 +68,7 @@ def reachable_tracks(shape, boundary, tracks, halves):
 # ---------------------------------------------------------------- layout
 
 def read_layout(gds_path, cell):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise AccessError(f"GDS {path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AccessError(f"GDS {path} cannot be read: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise AccessError(f"GDS {path} has no cell {cell}")
-    boundary = db.Region(top.begin_shapes_rec(layout.layer(*GDS["prBoundary"])))
-    if boundary.count() != 1:
-        raise AccessError(f"{cell} needs one prBoundary box, has {boundary.count()}")
-    return layout, top, boundary.bbox()
+    return read_cell(gds_path, cell, AccessError)
 
 
 def signal_labels(layout, top):

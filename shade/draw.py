@@ -124,17 +124,14 @@ class Slice:
         half = self.r.nm("Cnt.a") // 2
         self.box("Cont", x - half, y - half, x + half, y + half)
 
-    def nmos_row(self, x1, x2, width=None):
-        top = self.t.n_top
-        bottom = top - width if width else self.t.n_bottom
-        self.box("Activ", x1, bottom, x2, top)
-        return bottom, top
-
-    def pmos_row(self, x1, x2, width=None):
-        bottom = self.t.p_bottom
-        top = bottom + width if width else self.t.p_top
-        self.box("Activ", x1, bottom, x2, top)
-        return bottom, top
+    def columns(self, tokens, left=None):
+        """Both device rows over one Stack, with a poly line on every gate."""
+        stack = self.stack(tokens, left)
+        self.box("Activ", stack.left, self.t.n_bottom, stack.right, self.t.n_top)
+        self.box("Activ", stack.left, self.t.p_bottom, stack.right, self.t.p_top)
+        for x in stack.gates():
+            self.gate(x, self.t.n_bottom, self.t.p_top)
+        return stack
 
     def gate(self, x, y1, y2, length=None):
         """GatPoly line over Activ from y1 to y2, with end caps."""
@@ -161,6 +158,23 @@ class Slice:
         strip = (x - size // 2, start - cap, x + size // 2, start + span + cap)
         self.metal1(*strip)
         return strip
+
+    def n_contacts(self, x):
+        return self.diffusion_contacts(x, self.t.n_bottom, self.t.n_top)
+
+    def p_contacts(self, x):
+        return self.diffusion_contacts(x, self.t.p_bottom, self.t.p_top)
+
+    def joined(self, x):
+        """NMOS and PMOS contacts at x, joined through the gap."""
+        low, high = self.n_contacts(x), self.p_contacts(x)
+        self.metal1(low[0], low[1], high[2], high[3])
+        return low, high
+
+    def to_rails(self, x):
+        """NMOS source at x to VSS and PMOS source at x to VDD."""
+        self.to_rail(self.n_contacts(x))
+        self.to_rail(self.p_contacts(x))
 
     def to_rail(self, strip):
         """Extend a source strip to the rail nearer to it."""

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from shade import template as slice_template
+from shade.gds import read_cell
 from shade.layers import GDS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,18 +55,6 @@ def read_ports(cdl_path, cell):
 
 # ---------------------------------------------------------------- layout
 
-def read_cell(gds_path, cell):
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    top = layout.cell(cell)
-    if top is None:
-        raise LefError(f"{gds_path} has no cell {cell}")
-    boundary = db.Region(top.begin_shapes_rec(layout.layer(*GDS["prBoundary"])))
-    if boundary.count() != 1:
-        raise LefError(f"{cell} needs one prBoundary box, has {boundary.count()}")
-    return layout, top, boundary.bbox()
-
-
 def metal_shapes(layout, top, metal, text_layer):
     """Merged polygons of one metal, and the labels that lie on them."""
     region = db.Region(top.begin_shapes_rec(layout.layer(*GDS[metal]))).merged()
@@ -100,7 +89,7 @@ def decompose(region):
 # ---------------------------------------------------------------- writer
 
 def macro(cell, gds_path, cdl_path, site):
-    layout, top, box = read_cell(gds_path, cell)
+    layout, top, box = read_cell(gds_path, cell, LefError)
     dbu = layout.dbu
     ports, directions = read_ports(cdl_path, cell)
     pin_geometry = {port: {} for port in ports}

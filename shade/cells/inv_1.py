@@ -14,21 +14,13 @@ def build(template):
     middle = (t.n_top + t.p_bottom) // 2
 
     # one gate column, centred
-    stack = s.stack(["c", "g", "c"])
+    stack = s.columns(["c", "g", "c"])
     source, drain = stack.contacts()
     (gate,) = stack.gates()
-    n_bottom, n_top = s.nmos_row(stack.left, stack.right)
-    p_bottom, p_top = s.pmos_row(stack.left, stack.right)
-    s.gate(gate, n_bottom, p_top)
+    s.to_rails(source)
 
-    # sources to the rails
-    s.to_rail(s.diffusion_contacts(source, n_bottom, n_top))
-    s.to_rail(s.diffusion_contacts(source, p_bottom, p_top))
-
-    # output Y, drains joined through the gap
-    low = s.diffusion_contacts(drain, n_bottom, n_top)
-    high = s.diffusion_contacts(drain, p_bottom, p_top)
-    s.metal1(low[0], low[1], high[2], high[3])
+    # output Y
+    low, _ = s.joined(drain)
     landing = s.landing(tracks[2], middle)
     s.pin("Y", min(low[0], landing[0]), landing[1], max(low[2], landing[2]), landing[3])
 

@@ -14,29 +14,23 @@ def build(template):
     middle = (t.n_top + t.p_bottom) // 2
 
     # two gate columns; the NMOS middle node has no contact
-    stack = s.stack(["c", "g", "c", "g", "c"])
+    stack = s.columns(["c", "g", "c", "g", "c"])
     left, centre, right = stack.contacts()
     gate_a, gate_b = stack.gates()
-    n_bottom, n_top = s.nmos_row(stack.left, stack.right)
-    p_bottom, p_top = s.pmos_row(stack.left, stack.right)
-    s.gate(gate_a, n_bottom, p_top)
-    s.gate(gate_b, n_bottom, p_top)
 
     # pull-down stack ends on VSS, pull-ups on VDD
-    s.to_rail(s.diffusion_contacts(right, n_bottom, n_top))
-    s.to_rail(s.diffusion_contacts(left, p_bottom, p_top))
-    s.to_rail(s.diffusion_contacts(right, p_bottom, p_top))
+    s.to_rails(right)
+    s.to_rail(s.p_contacts(left))
 
     # output Y: NMOS drain runs along the bottom of the gap to the PMOS drain
-    low = s.diffusion_contacts(left, n_bottom, n_top)
-    high = s.diffusion_contacts(centre, p_bottom, p_top)
+    low = s.n_contacts(left)
+    high = s.p_contacts(centre)
     landing = s.landing(tracks[2], middle)
-    run_bottom = n_top + r.nm("M1.b") // 2
+    run_bottom = t.n_top + r.nm("M1.b") // 2
     run_top = run_bottom + r.nm("M1.a")
     s.metal1(low[0], low[1], low[2], run_top)
     s.metal1(low[0], run_bottom, landing[2], run_top)
     s.metal1(landing[0], run_bottom, landing[2], high[3])
-    s.metal1(*high)
     s.pin("Y", *landing)
 
     # inputs A and B on the tracks beside Y

@@ -18,27 +18,23 @@ def build_tie(template, high):
     t, r = template, template.rules
     tracks = t.tracks_x(PITCHES)
 
-    stack = s.stack(["c", "g", "c"])
+    stack = s.columns(["c", "g", "c"])
     source, drain = stack.contacts()
     (gate,) = stack.gates()
-    n_bottom, n_top = s.nmos_row(stack.left, stack.right)
-    p_bottom, p_top = s.pmos_row(stack.left, stack.right)
-    s.gate(gate, n_bottom, p_top)
-    s.to_rail(s.diffusion_contacts(source, n_bottom, n_top))
-    s.to_rail(s.diffusion_contacts(source, p_bottom, p_top))
+    s.to_rails(source)
 
     # diode: gate contact beside the diode's own row, joined to its drain
-    low = s.diffusion_contacts(drain, n_bottom, n_top)
-    high_strip = s.diffusion_contacts(drain, p_bottom, p_top)
+    low = s.n_contacts(drain)
+    high_strip = s.p_contacts(drain)
     offset = r.nm("Cnt.e") + r.nm("Cnt.a") // 2
     cap = r.nm("M1.c1")
     if high:
-        via = s.poly_contact(gate, n_top + offset)
+        via = s.poly_contact(gate, t.n_top + offset)
         s.metal1(via[0] - cap, via[1] + cap, low[2], via[3] - cap)
         s.metal1(low[0], low[1], low[2], via[3] - cap)
         driver = high_strip
     else:
-        via = s.poly_contact(gate, p_bottom - offset)
+        via = s.poly_contact(gate, t.p_bottom - offset)
         s.metal1(via[0] - cap, via[1] + cap, high_strip[2], via[3] - cap)
         s.metal1(high_strip[0], via[1] + cap, high_strip[2], high_strip[3])
         driver = low
