@@ -379,7 +379,7 @@ Every device of both designs fits the rows as drawn in the template, NMOS up to 
 ===================
 
 slice/template.toml holds the chosen values of the template. They are the site name, pitch, track count
-and track pitch, the rail width, the tie Activ, the gate lengths, the NMOS row width and the pin track
+and track pitch, the rail width, the tie Activ, the gate length, the NMOS row width and the pin track
 offset. shade/template.py reads the file together with the kit's rule table and computes every other
 edge of sections 2 and 3. Every generator takes its geometry from that result, and the LEF writer takes
 the site name and size from it.
@@ -387,6 +387,6 @@ the site name and size from it.
 A change of the template is made in slice/template.toml alone, and a change of a rule value in the kit
 needs no edit. ``make`` then rewrites the GDS of every cell and the LEF, ``make lef-update`` copies the
 LEF to the committed lef/shade33.lef, and ``make check`` runs the sign-off of every cell, which also
-compares the committed LEF with the rebuilt one. The template refuses gate lengths below Gat.a3 or
+compares the committed LEF with the rebuilt one. The template refuses a gate length below Gat.a3 or
 Gat.a4, and an NMOS row that leaves no room for a PMOS row. Cell widths in pitches belong to each
 generator and do not change with the height.

@@ -11,6 +11,7 @@ import klayout.db as db
 
 from shade import lef
 from shade import template as slice_template
+from shade.draw import landing_halves
 from shade.gds import read_cell
 from shade.layers import GDS
 
@@ -35,12 +36,6 @@ class PinAccess:
 
 
 # ---------------------------------------------------------------- geometry
-
-def landing_halves(rules):
-    """Half width and half height of the Metal1 under a Via1, as Slice.landing draws it."""
-    half_via = rules.nm("V1.a") // 2
-    return half_via + rules.nm("V1.c"), half_via + rules.nm("V1.c1")
-
 
 def fits(shape, boundary, x, half_x, half_y):
     """True when a 2 half_x by 2 half_y box centred on x lies in shape and boundary."""

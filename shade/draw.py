@@ -10,6 +10,12 @@ from shade.layers import GDS
 from shade.rules import DBU_UM
 
 
+def landing_halves(rules):
+    """Half width and half height of the Metal1 under a Via1."""
+    half_via = rules.nm("V1.a") // 2
+    return half_via + rules.nm("V1.c"), half_via + rules.nm("V1.c1")
+
+
 class Stack:
     """x positions along one diffusion strip, from its left Activ edge.
 
@@ -115,10 +121,10 @@ class Slice:
     def stack(self, tokens, left=None):
         """A Stack placed at left, or centred in the slice."""
         if left is None:
-            width = Stack(self.r, self.t.length_n, tokens).width
+            width = Stack(self.r, self.t.length, tokens).width
             grid = self.r.nm("grid")
             left = (self.width - width) // 2 // grid * grid
-        return Stack(self.r, self.t.length_n, tokens, left)
+        return Stack(self.r, self.t.length, tokens, left)
 
     def contact(self, x, y):
         half = self.r.nm("Cnt.a") // 2
@@ -133,9 +139,9 @@ class Slice:
             self.gate(x, self.t.n_bottom, self.t.p_top)
         return stack
 
-    def gate(self, x, y1, y2, length=None):
+    def gate(self, x, y1, y2):
         """GatPoly line over Activ from y1 to y2, with end caps."""
-        half = (length or self.t.length_n) // 2
+        half = self.t.length // 2
         cap = self.r.nm("Gat.c")
         self.box("GatPoly", x - half, y1 - cap, x + half, y2 + cap)
 
@@ -186,20 +192,18 @@ class Slice:
 
     def poly_contact(self, x, y):
         """Contact on a gate line in the middle gap, covered by Metal1."""
-        size = self.r.nm("Cnt.a")
+        half = self.r.nm("Cnt.a") // 2
         cap = self.r.nm("M1.c1")
+        poly = half + self.r.nm("Cnt.d")
         self.contact(x, y)
-        self.box("GatPoly", x - size // 2 - self.r.nm("Cnt.d"), y - size // 2 - self.r.nm("Cnt.d"),
-                 x + size // 2 + self.r.nm("Cnt.d"), y + size // 2 + self.r.nm("Cnt.d"))
-        return (x - size // 2, y - size // 2 - cap, x + size // 2, y + size // 2 + cap)
+        self.box("GatPoly", x - poly, y - poly, x + poly, y + poly)
+        return (x - half, y - half - cap, x + half, y + half + cap)
 
     # ------------------------------------------------------------------ pins
 
     def landing(self, x, y):
         """Metal1 that a Via1 on the Metal2 track at x needs, centred at y."""
-        half_via = self.r.nm("V1.a") // 2
-        side = half_via + self.r.nm("V1.c")
-        end = half_via + self.r.nm("V1.c1")
+        side, end = landing_halves(self.r)
         return (x - side, y - end, x + side, y + end)
 
     def pad(self, *boxes):

@@ -13,7 +13,6 @@ from shade import template as slice_template
 from shade.gds import read_cell
 from shade.layers import GDS
 
-ROOT = Path(__file__).resolve().parent.parent
 METALS = [("Metal1", "Metal1.text"), ("Metal2", "Metal2.text")]
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}

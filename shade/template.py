@@ -31,8 +31,7 @@ class Template:
     height:        int
     rail_width:    int
     tie_activ:     int
-    length_n:      int
-    length_p:      int
+    length:        int     # gate length of both device types
     pin_offset:    int
 
     # vertical stack set by the rules
@@ -89,8 +88,7 @@ def load(path=TEMPLATE, rules=None):
         height = number(site, "tracks", path, whole=True) * track
         rail_width = um_to_nm(number(rail, "width", path))
         tie_activ = um_to_nm(number(tie, "activ", path))
-        length_n = um_to_nm(number(device, "length_n", path))
-        length_p = um_to_nm(number(device, "length_p", path))
+        length = um_to_nm(number(device, "length", path))
         row_n = um_to_nm(number(device, "row_n", path))
         pin_offset = um_to_nm(number(pin, "track_offset", path))
         name = site["name"]
@@ -99,8 +97,8 @@ def load(path=TEMPLATE, rules=None):
     if not isinstance(name, str) or not name:
         raise TemplateError(f"slice template {path}: site name is not a string")
 
-    if length_n < rules.nm("Gat.a3") or length_p < rules.nm("Gat.a4"):
-        raise TemplateError("gate lengths are below Gat.a3 or Gat.a4")
+    if length < max(rules.nm("Gat.a3"), rules.nm("Gat.a4")):
+        raise TemplateError(f"gate length {length} nm is below Gat.a3 or Gat.a4")
 
     # vertical stack from the VSS edge
     tie_half = tie_activ // 2
@@ -123,7 +121,7 @@ def load(path=TEMPLATE, rules=None):
 
     return Template(
         site=name, pitch=pitch, track=track, height=height, rail_width=rail_width,
-        tie_activ=tie_activ, length_n=length_n, length_p=length_p, pin_offset=pin_offset,
+        tie_activ=tie_activ, length=length, pin_offset=pin_offset,
         psd_tie_top=psd_tie_top, n_bottom=n_bottom, n_top=n_top,
         nwell_bottom=nwell_bottom, p_bottom=p_bottom, p_top=p_top,
         psd_p_bottom=p_bottom - rules.nm("pSD.i1"), psd_p_top=psd_p_top,

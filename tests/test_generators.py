@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from shade import lef
+from shade import template as slice_template
 from shade.cells import CELLS, generator
 from shade.layers import GDS
 
@@ -34,7 +35,7 @@ def test_one_boundary(cell, built):
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_port_labelled(cell, built):
     layout, top = read(built(cell), cell)
-    ports, _ = lef.read_ports(lef.ROOT / "cells" / f"{cell}.cdl", cell)
+    ports, _ = lef.read_ports(slice_template.ROOT / "cells" / f"{cell}.cdl", cell)
     labels = set()
     for _, text_layer in lef.METALS:
         texts = db.Texts(top.begin_shapes_rec(layout.layer(*GDS[text_layer])))

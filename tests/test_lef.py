@@ -7,11 +7,12 @@ import pytest
 
 from planted import Plant, write_cdl
 from shade import lef
+from shade import template as slice_template
 from shade.cells import CELLS
 from shade.layers import GDS
 from shade.lef import LefError
 
-CDL = lef.ROOT / "cells"
+CDL = slice_template.ROOT / "cells"
 WIDTH = 3 * 480
 
 

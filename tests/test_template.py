@@ -63,10 +63,18 @@ def test_garbled_template(tmp_path, template):
         slice_template.load(path, template.rules)
 
 
+def with_value(tmp_path, key, value):
+    """A copy of the template with one key set to a new value."""
+    path = tmp_path / "template.toml"
+    lines = slice_template.TEMPLATE.read_text().splitlines()
+    lines = [f"{key} = {value}" if line.split("=")[0].strip() == key else line for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def test_incomplete_template(tmp_path, template):
     path = tmp_path / "template.toml"
-    text = slice_template.TEMPLATE.read_text()
-    path.write_text(text.replace("[pin]", "[pins]"))
+    path.write_text(slice_template.TEMPLATE.read_text().replace("[pin]", "[pins]"))
     with pytest.raises(TemplateError, match="incomplete or garbled"):
         slice_template.load(path, template.rules)
 
@@ -74,24 +82,18 @@ def test_incomplete_template(tmp_path, template):
 def test_row_n_leaves_no_pmos_row(tmp_path, template):
     gap = template.p_bottom - template.n_top
     rows = template.p_top - template.n_bottom - gap
-    path = tmp_path / "template.toml"
-    lines = slice_template.TEMPLATE.read_text().splitlines()
-    lines = [f"row_n = {rows / 1000:.3f}" if line.startswith("row_n") else line for line in lines]
-    path.write_text("\n".join(lines) + "\n")
+    path = with_value(tmp_path, "row_n", f"{rows / 1000:.3f}")
     with pytest.raises(TemplateError, match="does not fit"):
         slice_template.load(path, template.rules)
 
 
-@pytest.mark.parametrize("line, value", [
-    ("tracks", '"11"'),
-    ("tracks", "11.0"),
-    ("pitch", "true"),
-    ("pitch", "0"),
+@pytest.mark.parametrize("key, value, message", [
+    ("tracks", '"11"',  "is not a positive"),
+    ("tracks", "11.0",  "is not a positive"),
+    ("pitch",  "true",  "is not a positive"),
+    ("pitch",  "0",     "is not a positive"),
+    ("length", "0.445", "gate length"),
 ])
-def test_wrongly_typed_value(tmp_path, template, line, value):
-    path = tmp_path / "template.toml"
-    lines = slice_template.TEMPLATE.read_text().splitlines()
-    lines = [f"{line} = {value}" if text.split("=")[0].strip() == line else text for text in lines]
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(TemplateError, match="is not a positive"):
-        slice_template.load(path, template.rules)
+def test_wrong_value(tmp_path, template, key, value, message):
+    with pytest.raises(TemplateError, match=message):
+        slice_template.load(with_value(tmp_path, key, value), template.rules)
