@@ -2,16 +2,21 @@
 # Makefile : build, test and sign off the shade33 library
 # ----------------------------------------------------------------------------
 
-PYTHON  := .venv/bin/python
-VENV    := .venv/installed
-GDS     := build/gds
-LEF     := build/lef/shade33.lef
-CONFIG  := signoff/shade33.toml
-PENDING := signoff/pending
+PYTHON    := .venv/bin/python
+VENV      := .venv/installed
+GDS       := build/gds
+LEF       := build/lef/shade33.lef
+EXTRACTED := build/extracted
+LIB       := build/lib
+VERILOG   := build/verilog/shade33.v
+TYPICAL   := shade33_tt_3p30V_25C.lib
+CONFIG    := signoff/shade33.toml
+PENDING   := signoff/pending
+JOBS      ?= $(shell nproc)
 
-.PHONY: all gds lef lef-update test check clean
+.PHONY: all gds lef extract lib verilog views-update lef-update test check clean
 
-all: lef
+all: lef lib verilog
 
 # ---------------------------------------------------------------- venv
 
@@ -30,6 +35,23 @@ lef: gds
 
 lef-update: lef
 	cp $(LEF) lef/shade33.lef
+
+# ---------------------------------------------------------------- characterisation
+
+extract: gds
+	signoff extract $(CONFIG) $$($(PYTHON) -m shade.build --list)
+
+lib: extract lef
+	$(PYTHON) -m shade.characterise --out $(LIB) --netlists $(EXTRACTED) --jobs $(JOBS)
+
+verilog: lib
+	$(PYTHON) -m shade.verilog --liberty $(LIB)/$(TYPICAL) --out $(VERILOG)
+
+views-update: lef lib verilog
+	cp $(LEF) lef/shade33.lef
+	mkdir -p lib verilog
+	cp $(LIB)/*.lib lib/
+	cp $(VERILOG) verilog/shade33.v
 
 # ---------------------------------------------------------------- checks
 

@@ -12,8 +12,12 @@ from shade.cells import CELLS, generator
 def main():
     parser = argparse.ArgumentParser(description="write the GDS of shade33 cells")
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--list", action="store_true", help="print the cell names and stop")
     parser.add_argument("cells", nargs="*", default=CELLS)
     args = parser.parse_args()
+    if args.list:
+        print(" ".join(args.cells))
+        return
 
     template = slice_template.load()
     out = Path(args.out)

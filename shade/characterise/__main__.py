@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# __main__.py : characterise the library and write its Liberty files
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+from shade import logic
+from shade.cells import CELLS
+from shade.characterise import cell as benches
+from shade.characterise import conditions, liberty
+from shade.characterise.deck import DeckError
+from shade.characterise.measure import MeasureError
+from shade.characterise.run import RunError, run_all
+
+
+def main():
+    parser = argparse.ArgumentParser(description="characterise shade33 cells with ngspice")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/characterise")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default=conditions.LEF)
+    parser.add_argument("--config", default=conditions.CONFIG)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--corner", action="append", help="one corner; repeat for more (default: all)")
+    parser.add_argument("cells", nargs="*", default=CELLS)
+    args = parser.parse_args()
+
+    started = time.monotonic()
+    try:
+        corners = conditions.corners(args.config)
+        if args.corner:
+            unknown = set(args.corner) - {c.name for c in corners}
+            if unknown:
+                raise conditions.ConditionsError(f"unknown corners {sorted(unknown)}")
+            corners = [c for c in corners if c.name in args.corner]
+        areas = conditions.areas(args.lef)
+        cells = [logic.load(name) for name in args.cells]
+        missing = [c.name for c in cells if c.name not in areas]
+        if missing:
+            raise conditions.ConditionsError(f"{args.lef} has no MACRO for {', '.join(missing)}")
+
+        # plan every corner's runs, then run them in one pool
+        plans = []
+        for corner in corners:
+            for entry in cells:
+                if entry.filler:
+                    continue
+                netlist = Path(args.netlists) / f"{entry.name}.spice"
+                if not netlist.is_file():
+                    raise conditions.ConditionsError(f"{netlist} is missing: run signoff extract")
+                plans.append((corner, entry, benches.plan(entry, corner, netlist, args.work)))
+        tasks = [task for _, _, planned in plans for task in planned]
+        logs = iter(run_all(tasks, args.jobs))
+
+        # results and one Liberty file a corner
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        results = {corner.name: [] for corner in corners}
+        for corner, entry, planned in plans:
+            planned_logs = [next(logs) for _ in planned]
+            results[corner.name].append(
+                benches.collect(entry, corner, areas[entry.name], planned, planned_logs))
+        fillers = {c.name: areas[c.name] for c in cells if c.filler}
+        for corner in corners:
+            text = liberty.library(corner, results[corner.name], fillers, args.netlists)
+            (out / f"{corner.library}.lib").write_text(text)
+    except (logic.LogicError, conditions.ConditionsError, DeckError, RunError, MeasureError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    summary = (f"characterised {len(cells)} cells at {', '.join(c.name for c in corners)}: "
+               f"{len(tasks)} ngspice runs, {args.jobs} workers, "
+               f"{(children.ru_utime + children.ru_stime) / 60:.2f} CPU minutes, "
+               f"{(time.monotonic() - started) / 60:.2f} wall minutes")
+    Path(args.work).mkdir(parents=True, exist_ok=True)
+    (Path(args.work) / "summary.txt").write_text(summary + "\n")
+    print(summary)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

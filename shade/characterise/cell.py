@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# cell.py : benches of one cell at one corner, and their results
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from shade.characterise import deck, grid
+from shade.characterise.measure import (MeasureError, crossing, edge, integral, read_printed,
+                                        read_waveforms, worst)
+from shade.characterise.run import Task
+
+
+STATIC_SHARE = 0.02
+
+
+@dataclass
+class Timing:
+    pin:    str
+    output: str
+    sense:  str
+    tables: dict            # cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power
+
+
+@dataclass
+class Result:
+    cell:            object
+    corner:          object
+    area:            float
+    timings:         list = field(default_factory=list)
+    capacitance:     dict = field(default_factory=dict)     # pin: (rise pF, fall pF)
+    leakage:         list = field(default_factory=list)     # (state, pW)
+    max_capacitance: dict = field(default_factory=dict)     # output: pF
+
+
+def grid_points():
+    return [(slew, load) for slew in grid.SLEWS_NS for load in grid.LOADS_PF]
+
+
+# ---------------------------------------------------------------- planning
+
+def plan(cell, corner, netlist, work):
+    """Every ngspice task of the cell at the corner."""
+    folder = Path(work) / corner.name / cell.name
+    tasks = []
+    for arc in cell.arcs():
+        for number, side in enumerate(arc.sides):
+            name = f"arc_{arc.pin}_{arc.output}_{number}"
+            text = deck.arc_deck(cell, arc, side, corner, netlist, grid_points())
+            tasks.append(Task(folder / name, text, meta={"kind": "arc", "arc": arc, "side": side}))
+    for pin in cell.inputs:
+        text, states, pulse = deck.capacitance_deck(cell, pin, corner, netlist)
+        tasks.append(Task(folder / f"capacitance_{pin}", text,
+                          meta={"kind": "capacitance", "pin": pin, "states": states, "pulse": pulse}))
+    if not cell.filler:
+        text, states = deck.leakage_deck(cell, corner, netlist)
+        tasks.append(Task(folder / "leakage", text, meta={"kind": "leakage", "states": states}))
+    return tasks
+
+
+# ---------------------------------------------------------------- arcs
+
+def arc_tables(folder, arc, vdd):
+    """Delay, transition and energy tables of one side state from its point files."""
+    pin, output = arc.pin.lower(), arc.output.lower()
+    names = [f"v({pin})", f"v({output})", "i(vvdd)"]
+    shape = (len(grid.SLEWS_NS), len(grid.LOADS_PF))
+    tables = {key: np.zeros(shape) for key in
+              ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+
+    for number, (slew, load) in enumerate(grid_points()):
+        waves = read_waveforms(Path(folder) / f"point_{number}.txt", names)
+        time = waves["time"] * 1e9
+        pulse = deck.Pulse(slew, load, 0)
+        row, column = divmod(number, len(grid.LOADS_PF))
+        for index, (start, stop) in enumerate(pulse.edges):
+            input_rising = index == 0
+            output_rising = input_rising == (arc.sense == "positive_unate")
+            launched = crossing(time, waves[f"v({pin})"], grid.DELAY_SHARE * vdd, input_rising, start, stop)
+            arrived, transition = edge(time, waves[f"v({output})"], output_rising, vdd, start, stop)
+
+            # energy from VDD, less its static draw and the load's CV2 when charged;
+            # the draw is read a little before the window ends, because the next
+            # edge's coupling current starts at the window's last instant
+            supply = -vdd * waves["i(vvdd)"]
+            quiet = stop - STATIC_SHARE * (stop - start)
+            energy = integral(time, supply, start, stop) * 1e-9
+            energy -= np.interp(quiet, time, supply) * (stop - start) * 1e-9
+            if output_rising:
+                energy -= load * 1e-12 * vdd ** 2
+
+            kind = "rise" if output_rising else "fall"
+            tables[f"cell_{kind}"][row, column] = arrived - launched
+            tables[f"{kind}_transition"][row, column] = transition
+            tables[f"{kind}_power"][row, column] = energy * 1e12
+    return tables
+
+
+def combine(sides):
+    """The slowest side state, entry by entry, for every table."""
+    return {key: worst([tables[key] for tables in sides]) for key in sides[0]}
+
+
+# ---------------------------------------------------------------- pins and leakage
+
+def pin_capacitance(folder, pin, states, pulse, vdd):
+    """Greatest charge over swing of the rising and of the falling edge, in pF."""
+    names = [f"v({pin.lower()})", f"i(v{pin.lower()})"]
+    rising, falling = [], []
+    for number, _ in enumerate(states):
+        waves = read_waveforms(Path(folder) / f"state_{number}.txt", names)
+        time = waves["time"] * 1e9
+        for index, (start, stop) in enumerate(pulse.edges):
+            charge = -integral(time, waves[names[1]], start, stop) * 1e-9
+            (rising if index == 0 else falling).append(abs(charge) / vdd * 1e12)
+    return max(rising), max(falling)
+
+
+def leakage(log, states):
+    values = read_printed(log, [f"power_{number}" for number in range(len(states))])
+    return [(state, values[f"power_{number}"] * 1e12) for number, state in enumerate(states)]
+
+
+# ---------------------------------------------------------------- limits
+
+def max_capacitance(transitions, loads=None, limit=None):
+    """Largest load at which no transition table of the output exceeds the limit.
+
+    Between load points the worst transition is interpolated linearly; past the
+    last point the table's last load stands.
+    """
+    loads = grid.LOADS_PF if loads is None else loads
+    limit = grid.MAX_TRANSITION_NS if limit is None else limit
+    by_load = np.max(np.array([np.max(table, axis=0) for table in transitions]), axis=0)
+    if by_load[0] > limit:
+        raise MeasureError(f"transition {by_load[0]:.4g} ns exceeds {limit:g} ns at the smallest load")
+    for index in range(1, len(loads)):
+        if by_load[index] > limit:
+            low, high = by_load[index - 1], by_load[index]
+            share = (limit - low) / (high - low)
+            return loads[index - 1] + share * (loads[index] - loads[index - 1])
+    return loads[-1]
+
+
+# ---------------------------------------------------------------- results
+
+def collect(cell, corner, area, tasks, logs):
+    result = Result(cell, corner, area)
+    sides = {}
+    for task, log in zip(tasks, logs):
+        kind = task.meta["kind"]
+        if kind == "arc":
+            arc = task.meta["arc"]
+            sides.setdefault((arc.pin, arc.output), (arc, []))[1].append(
+                arc_tables(task.folder, arc, corner.vdd))
+        elif kind == "capacitance":
+            result.capacitance[task.meta["pin"]] = pin_capacitance(
+                task.folder, task.meta["pin"], task.meta["states"], task.meta["pulse"], corner.vdd)
+        elif kind == "leakage":
+            result.leakage = leakage(log, task.meta["states"])
+
+    for (pin, output), (arc, tables) in sides.items():
+        result.timings.append(Timing(pin, output, arc.sense, combine(tables)))
+    for output in cell.outputs:
+        transitions = [t.tables[key] for t in result.timings if t.output == output
+                       for key in ("rise_transition", "fall_transition")]
+        if transitions:
+            result.max_capacitance[output] = max_capacitance(transitions)
+    return result

@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# run.py : ngspice runs, one folder and one thread each
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from shade.characterise.deck import kit_root
+
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+
+# ngspice exits 0 after most errors inside .control and after ignoring a line
+# it cannot read, so its log is read too and any warning fails the run
+FAILURES = re.compile(r"^\s*(error|fatal|warning|.*simulation\(s\) aborted|.*timestep too small)", re.I | re.M)
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Task:
+    folder: Path
+    deck:   str
+    result: object = None           # filled in by the caller's reader
+    meta:   dict = field(default_factory=dict)
+
+
+def ngspice():
+    program = shutil.which("ngspice")
+    if not program:
+        raise RunError("ngspice is not on the PATH")
+    return program
+
+
+def prepare(task):
+    folder = Path(task.folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    kit_init = (kit_root() / SPICEINIT).read_text()
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + kit_init)
+    (folder / "deck.sp").write_text(task.deck)
+
+
+def run(task, program):
+    prepare(task)
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    with open(task.folder / "deck.log", "w") as log:
+        finished = subprocess.run([program, "-b", "deck.sp"], cwd=task.folder, env=environment,
+                                  stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (task.folder / "deck.log").read_text(errors="replace")
+    if finished.returncode != 0:
+        raise RunError(f"ngspice exited {finished.returncode} in {task.folder}")
+    failure = FAILURES.search(text)
+    if failure:
+        raise RunError(f"ngspice in {task.folder}: {failure.group(0).strip()}")
+    return text
+
+
+def run_all(tasks, jobs):
+    """Runs every task; the first failure is raised after all have ended."""
+    program = ngspice()
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(run, task, program) for task in tasks]
+        logs, errors = [], []
+        for future in futures:
+            try:
+                logs.append(future.result())
+            except (RunError, OSError) as error:
+                logs.append(None)
+                errors.append(error)
+    if errors:
+        raise RunError(f"{len(errors)} of {len(tasks)} ngspice runs failed, first: {errors[0]}")
+    return logs

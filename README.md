@@ -13,17 +13,23 @@ routed block needs are built alongside them.
 
 ## 2. Operation
 
-Both commands run from the repository root. They are listed in the table below.
+The commands run from the repository root. They are listed in the table below.
 
-| Command      | Result                                                                                  |
-|--------------|-----------------------------------------------------------------------------------------|
-| `make`       | Makes the venv .venv, then builds every view from source, the GDS into build/gds and the LEF into build/lef. |
-| `make check` | Runs `make`, then the unit tests, then `signoff run signoff/shade33.toml` whole, and fails when sign-off fails. |
+| Command             | Result                                                                                  |
+|---------------------|-----------------------------------------------------------------------------------------|
+| `make`              | Makes the venv .venv, then builds every view from source into build/: the GDS, the LEF, the extracted netlists, the Liberty files of the three corners and the Verilog models. |
+| `make check`        | Runs `make`, then the unit tests, then `signoff run signoff/shade33.toml` whole, and fails when sign-off fails. |
+| `make lib`          | Extracts the cells with `signoff extract` and characterises them with ngspice into build/lib. |
+| `make verilog`      | Writes build/verilog/shade33.v from the typical Liberty.                                 |
+| `make views-update` | Copies the built LEF, Liberty and Verilog to lef/, lib/ and verilog/, the committed views. |
 
 The venv is made with the machine's python3 and is rebuilt only when pyproject.toml changes. `make test`
-runs the unit tests alone. `make lef-update` copies build/lef/shade33.lef to lef/shade33.lef, the
-committed view. `make clean` removes build/. CI runs .ci/run, which installs every package it uses and
-then runs `make check`.
+runs the unit tests alone. Some of them read build/extracted, lib/ and verilog/, so they follow `make`.
+`make lef-update` copies the LEF alone. `make clean` removes build/. The characteriser runs as many
+ngspice processes as the machine has cores, each with one thread; `make lib JOBS=2` sets fewer. CI runs
+.ci/run, which installs every package it uses and then runs `make check`.
+
+doc/characterisation.rst describes the benches, the tables and the limits of the Liberty files.
 
 ## 3. Sign-off
 
@@ -45,18 +51,18 @@ before sign-off starts.
 
 ## 4. Repository
 
-The folders of the repository are listed in the table below. The folders lib/, verilog/ and block/
-appear with the characteriser and the routed block.
+The folders of the repository are listed in the table below. The folder block/ appears with the routed
+block.
 
 | Folder               | Holds                                                                            |
 |----------------------|----------------------------------------------------------------------------------|
 | shade/               | The Python package with rules, template, generators, LEF, characteriser, Verilog, datasheet and study. |
 | slice/               | The slice template, template.toml.                                               |
 | cells/               | The CDL schematics, one a cell.                                                  |
-| lef/, lib/, verilog/ | The committed views.                                                             |
+| lef/, lib/, verilog/ | The committed views: the LEF, the Liberty file of each corner and the Verilog models. |
 | block/               | RTL, constraints, flow configuration and platform of the routed block.           |
 | signoff/             | shade33.toml, the copy of the locked limits, and pending.                        |
-| doc/                 | slice.rst, design_review.rst, the datasheets and the study report.               |
+| doc/                 | slice.rst, characterisation.rst, design_review.rst, and later the datasheets and the study report. |
 | tests/               | Unit tests, with their own inputs in cases/, files from elsewhere in fixtures/ and deliberate test bugs in faults/. |
 | build/               | Every generated view and report. It is never committed.                          |
 
@@ -68,6 +74,7 @@ none of them.
 | Tool                   | Used for                                                     |
 |------------------------|--------------------------------------------------------------|
 | ngspice                | Characterisation and the study benches, with the kit's models. |
+| Icarus Verilog         | Unit tests that compile and simulate the Verilog models.     |
 | KLayout                | Layout checks in sign-off. The generators use its Python module from PyPI. |
 | Magic                  | Extraction of the cell layouts.                              |
 | netgen                 | Comparison of layout against the CDL schematics.             |
