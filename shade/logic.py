@@ -20,6 +20,9 @@ class LogicError(Exception):
 
 # ---------------------------------------------------------------- expressions
 
+# binding from loosest to tightest; ! and ' bind tighter still
+BINARY = [("or", ("|", "+")), ("xor", ("^",)), ("and", ("&", "*"))]
+
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01])|(?P<op>[!&*|+^()']))")
 
 
@@ -45,12 +48,11 @@ class Expression:
         self.text = text
         self.tokens = tokens(text)
         self.position = 0
-        self.tree = self.parse_or()
+        self.tree = self.parse_binary()
         if self.position != len(self.tokens):
             raise LogicError(f"unexpected '{self.tokens[self.position][1]}' in '{text}'")
         del self.tokens
 
-    # precedence: | and + lowest, then ^, then & and *, then ! and '
     def peek(self):
         if self.position < len(self.tokens):
             return self.tokens[self.position]
@@ -61,25 +63,14 @@ class Expression:
         self.position += 1
         return token
 
-    def parse_or(self):
-        node = self.parse_xor()
-        while self.peek()[1] in ("|", "+"):
+    def parse_binary(self, depth=0):
+        if depth == len(BINARY):
+            return self.parse_not()
+        kind, operators = BINARY[depth]
+        node = self.parse_binary(depth + 1)
+        while self.peek()[1] in operators:
             self.take()
-            node = ("or", node, self.parse_xor())
-        return node
-
-    def parse_xor(self):
-        node = self.parse_and()
-        while self.peek()[1] == "^":
-            self.take()
-            node = ("xor", node, self.parse_and())
-        return node
-
-    def parse_and(self):
-        node = self.parse_not()
-        while self.peek()[1] in ("&", "*"):
-            self.take()
-            node = ("and", node, self.parse_not())
+            node = (kind, node, self.parse_binary(depth + 1))
         return node
 
     def parse_not(self):
@@ -99,7 +90,7 @@ class Expression:
         if kind == "const":
             return ("const", int(value))
         if value == "(":
-            node = self.parse_or()
+            node = self.parse_binary()
             if self.take()[1] != ")":
                 raise LogicError(f"unbalanced parentheses in '{self.text}'")
             return node
