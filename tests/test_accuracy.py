@@ -23,7 +23,7 @@ def measured(folder, arc):
     for number, (slew, load) in enumerate(POINTS):
         waves = read_waveforms(folder / f"point_{number}.txt", [f"v({pin})", f"v({output})", "i(vvdd)"])
         time = waves["time"] * 1e9
-        for index, (start, stop) in enumerate(deck.Pulse(slew, load, 0).edges):
+        for index, (start, stop) in enumerate(deck.Pulse(slew, load).edges):
             launched = crossing(time, waves[f"v({pin})"], grid.DELAY_SHARE * CORNER.vdd, index == 0, start, stop)
             arrived, transition = edge(time, waves[f"v({output})"], index != 0, CORNER.vdd, start, stop)
             figures += [arrived - launched, transition]

@@ -25,7 +25,7 @@ def pulse_files(folder, arc, rise_delay, fall_delay, rise_energy, fall_energy):
     The output moves as a 0.1 ns ramp centred at the given delay after the
     input's midpoint, and VDD delivers the given energy as one square pulse.
     """
-    pulse = deck.Pulse(grid.SLEWS_NS[0], grid.LOADS_PF[0], 0)
+    pulse = deck.Pulse(grid.SLEWS_NS[0], grid.LOADS_PF[0])
     ramp = deck.ramp_ns(pulse.slew_ns)
     time = np.linspace(0.0, pulse.stop_ns + 0.1, 20001)
     (first, _), (second, _) = pulse.edges
@@ -130,7 +130,7 @@ def test_max_capacitance_fails_when_the_smallest_load_is_too_slow():
 
 def test_ramp_is_the_slew_over_the_thresholds():
     assert deck.ramp_ns(0.06) == pytest.approx(0.1)
-    points = deck.Pulse(0.06, 0.001, 0).points(VDD).split()
+    points = deck.Pulse(0.06, 0.001).points(VDD).split()
     times = [float(t.rstrip("n")) for t in points[0::2]]
     assert times[2] - times[1] == pytest.approx(0.1)
     assert times[4] - times[3] == pytest.approx(0.1)

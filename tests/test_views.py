@@ -104,7 +104,7 @@ def test_max_capacitance_meets_its_rule_in_a_second_simulation(tmp_path):
         waves = read_waveforms(task.folder / "point_0.txt",
                                [f"v({arc.pin.lower()})", f"v({arc.output.lower()})", "i(vvdd)"])
         time = waves["time"] * 1e9
-        pulse = deck.Pulse(slew, load, 0)
+        pulse = deck.Pulse(slew, load)
         slowest = 0.0
         for index, (start, stop) in enumerate(pulse.edges):
             rising = (index == 0) == (arc.sense == "positive_unate")

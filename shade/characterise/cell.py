@@ -73,7 +73,7 @@ def arc_tables(folder, arc, vdd):
     for number, (slew, load) in enumerate(grid_points()):
         waves = read_waveforms(Path(folder) / f"point_{number}.txt", names)
         time = waves["time"] * 1e9
-        pulse = deck.Pulse(slew, load, 0)
+        pulse = deck.Pulse(slew, load)
         row, column = divmod(number, len(grid.LOADS_PF))
         for index, (start, stop) in enumerate(pulse.edges):
             input_rising = index == 0

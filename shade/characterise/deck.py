@@ -77,10 +77,9 @@ def window_ns(slew_ns, load_pf):
 
 @dataclass
 class Pulse:
-    """An input that leaves 'first', returns, and the windows of both edges."""
+    """An input that rises and falls again, and the windows of both edges."""
     slew_ns: float
     load_pf: float
-    first:   int
 
     @property
     def window(self):
@@ -96,7 +95,7 @@ class Pulse:
         return self.edges[1][1]
 
     def points(self, vdd):
-        low, high = level(self.first, vdd), level(1 - self.first, vdd)
+        low, high = 0.0, vdd
         ramp = ramp_ns(self.slew_ns)
         (first_edge, _), (second_edge, _) = self.edges
         times = [0, first_edge, first_edge + ramp, second_edge, second_edge + ramp, self.stop_ns + 1]
@@ -123,13 +122,12 @@ def arc_deck(cell, arc, side, corner, netlist, points):
     for name in cell.inputs:
         if name != arc.pin:
             lines.append(f"v{name.lower()} {name.lower()} 0 {level(side[name], corner.vdd):g}")
-    first = Pulse(points[0][0], points[0][1], 0)
-    lines.append(f"v{pin} {pin} 0 pwl({first.points(corner.vdd)})")
+    lines.append(f"v{pin} {pin} 0 pwl({Pulse(*points[0]).points(corner.vdd)})")
     lines.append(f"cload {output} 0 {points[0][1]:g}p")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"save v({pin}) v({output}) i(vvdd)"]
     for number, (slew, load) in enumerate(points):
-        pulse = Pulse(slew, load, 0)
+        pulse = Pulse(slew, load)
         values = pulse.points(corner.vdd).replace("n ", "e-9 ")
         lines.append(f"alter @v{pin}[pwl] = [ {values} ]")
         lines.append(f"alter cload = {load * 1e-12:.6g}")
@@ -150,7 +148,7 @@ def capacitance_deck(cell, pin, corner, netlist):
     lines.append("vvss vss 0 0")
     for name in others:
         lines.append(f"v{name.lower()} {name.lower()} 0 0")
-    pulse = Pulse(grid.CAPACITANCE_SLEW_NS, grid.CAPACITANCE_LOAD_PF, 0)
+    pulse = Pulse(grid.CAPACITANCE_SLEW_NS, grid.CAPACITANCE_LOAD_PF)
     lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pulse.points(corner.vdd)})")
     for output in cell.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {grid.CAPACITANCE_LOAD_PF:g}p")
