@@ -27,7 +27,6 @@ class RunError(Exception):
 class Task:
     folder: Path
     deck:   str
-    result: object = None           # filled in by the caller's reader
     meta:   dict = field(default_factory=dict)
 
 
