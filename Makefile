@@ -2,19 +2,25 @@
 # Makefile : build, test and sign off the shade33 library
 # ----------------------------------------------------------------------------
 
-PYTHON    := .venv/bin/python
-VENV      := .venv/installed
-GDS       := build/gds
-LEF       := build/lef/shade33.lef
-EXTRACTED := build/extracted
-LIB       := build/lib
-VERILOG   := build/verilog/shade33.v
-TYPICAL   := shade33_tt_3p30V_25C.lib
-CONFIG    := signoff/shade33.toml
-PENDING   := signoff/pending
-JOBS      ?= $(shell nproc)
+PYTHON        := .venv/bin/python
+VENV          := .venv/installed
+GDS           := build/gds
+LEF           := build/lef/shade33.lef
+EXTRACTED     := build/extracted
+LIB           := build/lib
+VERILOG       := build/verilog/shade33.v
+TYPICAL       := shade33_tt_3p30V_25C.lib
+CONFIG        := signoff/shade33.toml
+PENDING       := signoff/pending
+JOBS          ?= $(shell nproc)
+FLOW_HOME     ?= /opt/orfs/flow
+PDK_ROOT      ?= /opt/pdk
+FLOW_PLATFORM := build/platform
+BLOCK         := build/block
+FLOW_WORK     := $(BLOCK)/flow
+FLOW_OUT      := $(FLOW_WORK)/results/shade33/island_ctrl/base
 
-.PHONY: all gds lef extract lib verilog views-update lef-update test check clean
+.PHONY: all gds lef extract lib verilog views-update lef-update platform block test check clean
 
 all: lef lib verilog
 
@@ -53,6 +59,32 @@ views-update: lef lib verilog
 	cp $(LIB)/*.lib lib/
 	cp $(VERILOG) verilog/shade33.v
 
+# ---------------------------------------------------------------- routed block
+
+# The kit's technology LEF, the flow's KLayout layer files and its IHP wire
+# resistance and capacitance are copied beside the platform's own scripts.
+# The layer map is named by its absolute path because the flow looks for it
+# only under FLOW_HOME.
+platform: lef
+	rm -rf $(FLOW_PLATFORM)
+	mkdir -p $(FLOW_PLATFORM)
+	cp block/platform/config.mk block/platform/*.tcl $(FLOW_PLATFORM)/
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(FLOW_PLATFORM)/
+	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,sg13g2.lyp sg13g2.map setRC.tcl) $(FLOW_PLATFORM)/
+	sed 's|<map-file>sg13g2.map</map-file>|<map-file>$(abspath $(FLOW_PLATFORM))/sg13g2.map</map-file>|' \
+		$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyt > $(FLOW_PLATFORM)/sg13g2.lyt
+	grep -q '$(abspath $(FLOW_PLATFORM))/sg13g2.map' $(FLOW_PLATFORM)/sg13g2.lyt
+
+block: platform lib
+	$(PYTHON) -m shade.block --lef $(LEF) --platform block/platform/config.mk \
+		block/island_ctrl/island_ctrl.v
+	rm -rf $(BLOCK)
+	mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(abspath block/island_ctrl/config.mk) \
+		PLATFORM_DIR=$(abspath $(FLOW_PLATFORM)) NUM_CORES=$(JOBS) FLOW_HOME=$(FLOW_HOME)
+	cp $(FLOW_OUT)/6_final.odb $(FLOW_OUT)/6_final.gds $(BLOCK)/
+
 # ---------------------------------------------------------------- checks
 
 test: $(VENV)
@@ -60,7 +92,7 @@ test: $(VENV)
 
 # The unit tests run in a second make so that -j cannot start them before
 # the views are written.
-check: all
+check: all block
 	$(MAKE) --no-print-directory test
 	@if [ -f $(PENDING) ]; then \
 		echo; \

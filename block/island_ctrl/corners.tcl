@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# corners.tcl : worst slack of island_ctrl at each corner
+# ----------------------------------------------------------------------------
+
+# The flow's own report gives setup at the slow corner and hold at the fast
+# one only, so both checks are printed at every corner here.
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup max hold min} {
+    puts "island_ctrl $check slack at corner $corner"
+    report_checks -path_delay $delay -scenes $corner -format slack_only -digits 3
+  }
+}

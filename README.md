@@ -18,10 +18,11 @@ The commands run from the repository root. They are listed in the table below.
 | Command             | Result                                                                                  |
 |---------------------|-----------------------------------------------------------------------------------------|
 | `make`              | Makes the venv .venv, then builds every view from source into build/: the GDS, the LEF, the extracted netlists, the Liberty files of the three corners and the Verilog models. |
-| `make check`        | Runs `make`, then the unit tests, then `signoff run signoff/shade33.toml` whole, and fails when sign-off fails. |
+| `make check`        | Runs `make` and `make block`, then the unit tests, then `signoff run signoff/shade33.toml` whole, and fails when sign-off fails. |
 | `make lib`          | Extracts the cells with `signoff extract` and characterises them with ngspice into build/lib. |
 | `make verilog`      | Writes build/verilog/shade33.v from the typical Liberty.                                 |
 | `make views-update` | Copies the built LEF, Liberty and Verilog to lef/, lib/ and verilog/, the committed views. |
+| `make block`        | Builds the routed block island_ctrl through OpenROAD-flow-scripts on the project's platform into build/block/6_final.odb and 6_final.gds. |
 
 The venv is made with the machine's python3 and is rebuilt only when pyproject.toml changes. `make test`
 runs the unit tests alone. Some of them read build/extracted, lib/ and verilog/, so they follow `make`.
@@ -30,6 +31,7 @@ ngspice processes as the machine has cores, each with one thread; `make lib JOBS
 .ci/run, which installs every package it uses and then runs `make check`.
 
 doc/characterisation.rst describes the benches, the tables and the limits of the Liberty files.
+doc/block.rst describes the routed block, its platform and its results.
 
 ## 3. Sign-off
 
@@ -51,8 +53,7 @@ before sign-off starts.
 
 ## 4. Repository
 
-The folders of the repository are listed in the table below. The folder block/ appears with the routed
-block.
+The folders of the repository are listed in the table below.
 
 | Folder               | Holds                                                                            |
 |----------------------|----------------------------------------------------------------------------------|
@@ -62,14 +63,14 @@ block.
 | lef/, lib/, verilog/ | The committed views: the LEF, the Liberty file of each corner and the Verilog models. |
 | block/               | RTL, constraints, flow configuration and platform of the routed block.           |
 | signoff/             | shade33.toml, the copy of the locked limits, and pending.                        |
-| doc/                 | slice.rst, characterisation.rst, design_review.rst, and later the datasheets and the study report. |
+| doc/                 | slice.rst, characterisation.rst, block.rst, design_review.rst, and later the datasheets and the study report. |
 | tests/               | Unit tests, with their own inputs in cases/, files from elsewhere in fixtures/ and deliberate test bugs in faults/. |
 | build/               | Every generated view and report. It is never committed.                          |
 
 ## 5. Machine
 
 The project uses the tools installed on the machine, which are listed in the table below. CI installs
-none of them.
+none of them. It installs only Debian's make, patch, rsync, git and time, where they are missing.
 
 | Tool                   | Used for                                                     |
 |------------------------|--------------------------------------------------------------|
@@ -82,6 +83,7 @@ none of them.
 | OpenROAD               | Placement and routing of the routed block.                   |
 | OpenROAD-flow-scripts  | The flow that drives Yosys and OpenROAD for the routed block. |
 
-PDK_ROOT must name the folder that holds the ihp-sg13g2 kit. The generators read the rule table
+PDK_ROOT must name the folder that holds the ihp-sg13g2 kit, and FLOW_HOME the flow folder of
+OpenROAD-flow-scripts (by default /opt/orfs/flow). The generators read the rule table
 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json where it lies.
 Python 3.11 with klayout, numpy and pytest from PyPI runs in the venv that `make` creates.
