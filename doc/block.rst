@@ -167,3 +167,126 @@ setup at the slow corner and hold at the fast corner only.
 The routed check of signoff passes the block's DRC with the kit's KLayout deck and its LVS with Magic
 and netgen, and finds every built row cell in the block as it is now drawn. Sign-off does not check
 the block's timing, antennas or density. The flow's antenna check found no violation.
+
+
+5. Worst path in ngspice
+========================
+
+The slack figures come from OpenSTA on the Liberty tables, which sign-off's arcs check compares with
+ngspice cell by cell but not along a routed path. ``python -m shade.critical_path`` therefore simulates
+the worst setup path of the slow corner again. corners.tcl writes the path in full into the flow's
+reports folder as worst_path_slow.rpt. The module chains the path's cells from their extracted
+netlists at the ss corner, ties each side input to the level that lets the path through, and loads each
+output with the reported net capacitance less the Liberty capacitance of the next input in the chain,
+whose own gate is simulated. Wire resistance is left out. The first input is a straight ramp with the
+reported slew. The unit test tests/test_critical_path.py runs it on the block that ``make block`` has
+just built, and fails when a stage's delay differs from the report by more than 10% or the whole path
+by more than 5%.
+
+The table below gives the comparison on the path of section 4, from mode[1] falling to parity falling
+through 14 cells, as printed by the module.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 10 18 18 18
+
+   * - Stage
+     - Cell
+     - Output
+     - Report (ns)
+     - ngspice (ns)
+     - Difference
+   * - input10
+     - shade33_buf_1
+     - fall
+     - 0.2280
+     - 0.2244
+     - -1.6%
+   * - _098_
+     - shade33_inv_1
+     - rise
+     - 0.1615
+     - 0.1646
+     - +1.9%
+   * - _099_
+     - shade33_nand2_1
+     - fall
+     - 0.1806
+     - 0.1840
+     - +1.9%
+   * - _153_
+     - shade33_nand2_1
+     - rise
+     - 0.1666
+     - 0.1742
+     - +4.5%
+   * - _155_
+     - shade33_inv_1
+     - fall
+     - 0.0890
+     - 0.0872
+     - -2.0%
+   * - _156_
+     - shade33_nand2_1
+     - rise
+     - 0.1042
+     - 0.1054
+     - +1.2%
+   * - _157_
+     - shade33_nand2_1
+     - fall
+     - 0.2166
+     - 0.2164
+     - -0.1%
+   * - _158_
+     - shade33_inv_1
+     - rise
+     - 0.1950
+     - 0.2019
+     - +3.5%
+   * - _185_
+     - shade33_nand2_1
+     - fall
+     - 0.1364
+     - 0.1362
+     - -0.1%
+   * - _186_
+     - shade33_nand2_1
+     - rise
+     - 0.1274
+     - 0.1307
+     - +2.6%
+   * - _187_
+     - shade33_nand2_1
+     - fall
+     - 0.1117
+     - 0.1103
+     - -1.3%
+   * - _188_
+     - shade33_nand2_1
+     - rise
+     - 0.1123
+     - 0.1161
+     - +3.4%
+   * - _189_
+     - shade33_inv_1
+     - fall
+     - 0.0779
+     - 0.0770
+     - -1.1%
+   * - output15
+     - shade33_buf_1
+     - fall
+     - 0.2000
+     - 0.2062
+     - +3.1%
+   * - Path
+     -
+     -
+     - 2.1072
+     - 2.1346
+     - +1.3%
+
+The reported delay of a stage includes the wire delay of its input net, at most 1 ps on this path. The
+ngspice chain is 1.3% slower over the whole path, so the setup slack of 0.246 ns at the slow corner
+would be 0.219 ns by this simulation.

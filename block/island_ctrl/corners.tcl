@@ -10,3 +10,8 @@ foreach corner $::env(CORNERS) {
     report_checks -path_delay $delay -scenes $corner -format slack_only -digits 3
   }
 }
+
+# Worst setup path at the slow corner, which python -m shade.critical_path
+# simulates again in ngspice
+report_checks -path_delay max -scenes slow -format full -fields {capacitance slew input_pin} -digits 4 \
+  > $::env(REPORTS_DIR)/worst_path_slow.rpt
