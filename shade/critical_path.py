@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from shade import liberty, logic
-from shade.characterise import conditions, deck, measure, run
+from shade.characterise import conditions, deck, grid, measure, run
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
 from shade.characterise.run import RunError, Task
@@ -116,7 +116,7 @@ def pin_capacitance(library, cell, pin):
 
 
 def bench(path, corner, netlists, library, functions=logic.FUNCTIONS):
-    """An ngspice deck of the path's cells in a chain, and the chain's node names."""
+    """An ngspice deck of the path's cells in a chain, its node names and its stop time in ns."""
     cells = {}
     for stage in path:
         if stage.cell not in cells:
@@ -157,9 +157,9 @@ def bench(path, corner, netlists, library, functions=logic.FUNCTIONS):
     first = path[0].enter
     ramp = deck.ramp_ns(first.slew_ns)
     begin, end = (0.0, corner.vdd) if first.rising else (corner.vdd, 0.0)
-    stop = deck.grid.START_NS + ramp + (path[-1].leave.time_ns - first.time_ns) * 2 + SETTLE_NS
-    lines.append(f"vin {nodes[0]} 0 pwl(0 {begin:g} {deck.grid.START_NS:g}n {begin:g} "
-                 f"{deck.grid.START_NS + ramp:.6g}n {end:g})")
+    stop = grid.START_NS + ramp + (path[-1].leave.time_ns - first.time_ns) * 2 + SETTLE_NS
+    lines.append(f"vin {nodes[0]} 0 pwl(0 {begin:g} {grid.START_NS:g}n {begin:g} "
+                 f"{grid.START_NS + ramp:.6g}n {end:g})")
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(f'v({node})' for node in nodes)}",
               f"tran {stop / STEPS:.4g}n {stop:.6g}n",
@@ -176,7 +176,7 @@ def simulate(path, corner, netlists, library, folder, functions=logic.FUNCTIONS)
     names = [f"v({node})" for node in nodes]
     data = measure.read_waveforms(task.folder / "path.txt", names)
     time = data["time"] * 1e9
-    middle = deck.grid.DELAY_SHARE * corner.vdd
+    middle = grid.DELAY_SHARE * corner.vdd
     start = measure.crossing(time, data[names[0]], middle, path[0].enter.rising, 0, stop)
     arrivals = []
     for stage, name in zip(path, names[1:]):
