@@ -72,8 +72,8 @@ against the budgets.
      - high
      - The template draws NWell 0.77 um past the top edge, the ntap half plus NW.e1, and 0.62 um past
        both side edges.
-     - signoff drc and abutment on every cell. The seven built cells pass both. Latches not built yet stand
-       as shade33:drc:shade33_dlat_1, shade33:abutment:shade33_dlat_1 and the like.
+     - signoff drc and abutment on every cell. The eight built cells pass both. Latches not built yet stand
+       as shade33:drc:shade33_dlattmr_1, shade33:abutment:shade33_dlattmr_1 and the like.
    * - 6
      - pSD area of a one-pitch slice below pSD.k (R1)
      - The ptap pSD band of shade33_fill_1 would be 0.54 x 0.36 um, which is 0.194 um2 against

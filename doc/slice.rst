@@ -42,7 +42,7 @@ The cells are placed on one site, whose properties are given in the table below.
 shade33 library architecture, section 2, started at 5.04 um (12 tracks) and allowed 4.62 to 5.46 um.
 The template takes the lowest value. At 4.62 um the fixed part of the vertical stack, given in section 2
 below, takes 0.58 um at each rail and 1.24 um between the rows. That leaves 2.22 um for the two device
-rows, 0.74 um for the NMOS row and 1.48 um for the PMOS row. At this height the seven cells built so
+rows, 0.74 um for the NMOS row and 1.48 um for the PMOS row. At this height the eight cells built so
 far pass the drc, abutment, lvs, pex, lef and original checks of ``signoff run signoff/shade33.toml``,
 as run by ``make check``.
 Section 5 shows that the plain latch and the TMR voter, which the plan asks to sketch before the height
@@ -252,9 +252,9 @@ well contact is wanted. It is not built yet.
 ==================================
 
 The plan asks that the plain latch and the TMR voter be sketched in the template before the height is
-frozen, and this section gives that sketch. Its figures are estimates from the rules, not drawn layouts,
-and the latch layouts are later work. They count the diffusion only. Metal1 in the middle gap, pin
-access and the poly contacts are not checked.
+frozen, and this section gives that sketch. Its figures are estimates from the rules, not drawn layouts.
+They count the diffusion only. Metal1 in the middle gap, pin access and the poly contacts are not
+checked. Section 6 describes the plain latch as it is now drawn.
 
 The estimate places gate columns along the rows with the lengths in the table below. With one straight
 poly line per column, a column carries the same gate net in both rows, and the space between two columns
@@ -375,7 +375,90 @@ Every device of both designs fits the rows as drawn in the template, NMOS up to 
 1.48 um wide, so neither needs folding or a second row pair.
 
 
-6. Template changes
+6. The drawn plain latch
+========================
+
+shade33_dlat_1 is drawn by shade/cells/dlat_1.py on 14 pitches, 6.72 by 4.62 um or 31.05 um2, the width
+that the estimate of section 5 gave. Its order of devices is not the estimate's, because that order
+puts both clocks of the transmission gate and of the keeper on split poly, and their crossing in the
+gap leaves no Metal1 path for the storage nodes. The drawn order gives every column one gate net in
+both rows. It has three strips, listed from left to right in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 35 35
+
+   * - Column
+     - Gate net
+     - NMOS
+     - PMOS
+   * - 1
+     - GATE
+     - GATE inverter
+     - GATE inverter
+   * - 2
+     - GATE
+     - transmission gate, D to store
+     - keeper clock, VDD to stack_p
+   * - 3
+     - store_n
+     - keeper data, store to stack_n
+     - keeper data, stack_p to store
+   * - 4
+     - gate_n
+     - keeper clock, stack_n to VSS
+     - transmission gate, store to D
+   * - 5
+     - store
+     - forward inverter
+     - forward inverter
+   * - 6
+     - store_n
+     - output inverter
+     - output inverter
+
+Columns 2 to 4 share one strip in each row. Its NMOS row runs D, store, stack_n and VSS, and its PMOS
+row runs VDD, stack_p, store and D, so D and store each appear at different places in the two rows.
+The latch therefore uses routing that the combinational cells do not need. The connections are given
+in the table below, with heights measured from the VSS edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Net
+     - Route
+   * - D
+     - Metal1 at 1.94 um across the middle gap, from the NMOS contact at the left of the strip to the
+       PMOS contact at its right. The pin is on the Metal2 track at x = 2.16 um.
+   * - GATE
+     - A poly bridge at the top of the gap joins the inverter input to column 2. The pin is on the
+       inverter input at x = 0.72 um.
+   * - gate_n
+     - The inverter drains are joined through the gap and run along a Metal1 track at 0.44 to 0.60 um,
+       under the NMOS row, to column 4, where they rise over the gate to a poly contact.
+   * - store
+     - The NMOS side reaches the PMOS side through one Metal2 jumper on the track at x = 3.12 um. The
+       PMOS side runs on a Metal1 track at 3.10 um across the PMOS row and drops between the strips to
+       the forward inverter.
+   * - store_n
+     - The forward inverter drains reach the output inverter gate with poly contacts low and high in
+       the gap, and column 3 over a second Metal1 track at 3.44 um across the PMOS row.
+   * - Q
+     - Drains joined through the gap, pin on the Metal2 track at x = 6.48 um.
+
+The Metal2 jumper is the only Metal2 of the library's cells. The LEF lists it as an obstruction on the
+track at x = 3.12 um, which no pin of the latch uses. The NMOS contacts passed by the track under the
+row sit at 0.925 um so that they clear it. The transmission gate and keeper use the full row widths,
+0.74 um NMOS and 1.48 um PMOS. The keeper is clocked, so it is off while the transmission gate writes,
+and its size does not oppose the write.
+
+The latch's drc, abutment, lvs, pex, lef and original items pass in
+``signoff run signoff/shade33.toml --only drc,abutment,lvs,pex,lef,original``, run in the session that
+drew it. That run gave 6.99 fF of wiring capacitance in the extracted netlist.
+
+
+7. Template changes
 ===================
 
 slice/template.toml holds the chosen values of the template. They are the site name, pitch, track count

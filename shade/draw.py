@@ -199,6 +199,29 @@ class Slice:
         self.box("GatPoly", x - poly, y - poly, x + poly, y + poly)
         return (x - half, y - half - cap, x + half, y + half + cap)
 
+    def single_contact(self, x, y):
+        """One contact in Activ centred at (x, y), covered by Metal1."""
+        reach = self.r.nm("Cnt.a") // 2 + self.r.nm("Cnt.c")
+        return self.diffusion_contacts(x, y - reach, y + reach)
+
+    def via1(self, x, y):
+        """Via1 at (x, y) with its Metal1 landing and Metal2 cover; returns the landing.
+
+        The rule table holds no Metal2 endcap value, so the Metal1 one (V1.c1)
+        stands for it at the Metal2 ends.
+        """
+        half = self.r.nm("V1.a") // 2
+        self.box("Via1", x - half, y - half, x + half, y + half)
+        side, end = half + self.r.nm("Mn.c"), half + self.r.nm("V1.c1")
+        width = max(2 * side, self.r.nm("Mn.a"))
+        self.box("Metal2", x - width // 2, y - end, x + width // 2, y + end)
+        landing = self.landing(x, y)
+        self.metal1(*landing)
+        return landing
+
+    def metal2(self, x1, y1, x2, y2):
+        self.box("Metal2", x1, y1, x2, y2)
+
     # ------------------------------------------------------------------ pins
 
     def landing(self, x, y):

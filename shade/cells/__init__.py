@@ -12,6 +12,7 @@ CELLS = [
     "shade33_tielo",
     "shade33_fill_1",
     "shade33_fill_2",
+    "shade33_dlat_1",
 ]
 
 
