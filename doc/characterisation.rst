@@ -112,7 +112,195 @@ is below 1e-5 pW at every corner. It is written as computed, which may be a nega
 size.
 
 
-3. Limits
+3. Latch benches
+================
+
+shade33_dlat_1 is transparent while GATE is high, and Q then follows D. Its Liberty describes it with a
+latch group whose data_in is D and whose enable is GATE, and Q has the function IQ. Every latch run
+starts at the operating point with GATE high, where the cell has a single solution with Q equal to D.
+A value that a bench relies on as held is therefore always one that GATE closed on, and no node is set
+by an initial condition. Edges that only prepare a state have a transition of 0.1 ns and are followed
+by 1 ns without change. The GATE to Q and constraint runs fail when the simulated D or GATE strays from
+its planned drive by more than 0.1% of VDD, and the capacitance runs when the measured pin does. This
+guards the change of the drives between the points of one process.
+
+3.1 Timing arcs
+---------------
+
+The D to Q arc is the bench of section 2.2 with GATE held high. It is published as a positive_unate
+combinational arc with its internal_power.
+
+The GATE to Q arc runs one transient per grid point, all 49 in one ngspice process. GATE closes on D
+low, D rises, and GATE opens with the point's transition, so that Q rises. GATE then closes, D falls,
+and GATE opens again, so that Q falls. Each opening edge is given the window of section 2.2, and the run
+fails unless Q is within 1% of VDD of the value written when GATE opens. The arc is published as a
+non_unate rising_edge arc, with its internal_power taken as in section 2.3 from the start of the
+opening edge. A rising GATE returns charge to VDD through the PMOS gates that it drives, and the GATE
+source is not counted, so the energy of a rising Q can be negative, as it is at tt for GATE
+transitions up to 0.1 ns.
+
+3.2 Constraint benches
+----------------------
+
+The setup, hold and pulse-width tables run over the transitions given below. The Verilog writer reads
+their entries at 0.1 ns on both axes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Index
+     - Points (ns)
+   * - Constrained pin transition
+     - 0.1, 0.5, 2.5
+   * - Related pin transition
+     - 0.1, 0.5, 2.5
+
+Each constraint bench starts with GATE high and D at the old value, so that Q holds the old value, and
+moves D to the new value as the table below describes for a constraint value v. Q carries 10 fF. The
+rise_constraint tables are those of D rising and the fall_constraint tables those of D falling. The
+pulse-width bench is run for both directions of D, and its table takes the greater of the two values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 52 18
+
+   * - Timing type
+     - Pin
+     - Bench at value v
+     - Q of a passing run
+   * - setup_falling
+     - D
+     - The midpoint of D comes v before the midpoint of the falling GATE edge.
+     - new value
+   * - hold_falling
+     - D
+     - The midpoint of D comes v after the midpoint of the falling GATE edge.
+     - old value
+   * - min_pulse_width
+     - GATE
+     - GATE closes, D moves 1 ns later, and 1 ns after that GATE opens for v between the midpoints of
+       its rising and falling edges, both at the index transition.
+     - new value
+
+A run passes when Q stays within 1% of VDD of the expected value for the whole last 1 ns of the run,
+which ends 3 ns after the last input edge has ended. Any other run fails, whether Q ends on the other
+value or between the rails. The characterisation stops when Q is not on the old value at the first
+edge of a bench.
+
+A GATE pulse narrower than its full ramp rises along the ramp for v, holds the level it has reached until
+one full ramp after its start, and falls along the ramp for v. Its midpoints therefore stay v apart
+while its peak falls in proportion to v. The sign-off's arcs check drives the same narrow pulse, as the
+decks that it writes into build/signoff show, so both judge one waveform. Below half a ramp the pulse no
+longer reaches the midpoint, and v is then the parameter of this shape rather than a width at 50%. With
+a GATE transition of 2.5 ns the least passing v lies below half a ramp at every corner, so the latch is
+written by a pulse that never reaches the midpoint.
+
+3.3 Search
+----------
+
+Each entry of a constraint table is found by bisection on 12 steps. Its bounds are simulated first,
+and the characterisation stops unless the upper bound passes and the lower bound fails. The bounds are
+given in the table below, where r_D and r_G are the full ramps of D and GATE, the transition divided by
+0.6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Timing type
+     - Lower bound, must fail
+     - Upper bound, must pass
+   * - setup_falling, hold_falling
+     - -(r_D + r_G) / 2 - 1 ns, so that one ramp ends 1 ns before the other begins
+     - (r_D + r_G) / 2 + 1 ns, the same in the other order
+   * - min_pulse_width
+     - r_G / 8, a pulse whose level stops at one eighth of VDD
+     - r_G + 1 ns, a full pulse with a top 1 ns long
+
+Each step halves the interval of every entry, and all entries of a step run in one ngspice process.
+After 12 steps the interval is 1/4096 of the bounds, 0.57 ps at 0.1 ns on both axes and 2.5 ps at
+2.5 ns. The stated value is the upper end of the last interval, which is the least value seen to pass,
+rounded up to the six digits that the Liberty prints.
+
+One more process then runs every entry at its stated value and 30% short of it, at the value less 0.3
+times its magnitude but at least 10 ps less. The characterisation stops unless every run at the stated
+value passes and every run 30% short fails. For the pulse width, the shorter run must fail for at least
+one direction of D. The 10 ps floor is larger than the last interval of every entry, so the shorter run
+always steps past the last value that failed, also where the value is close to zero. Each of the five
+searches of a corner, setup and hold for each direction of D and the pulse width, makes 14 ngspice
+runs.
+
+3.4 Pin capacitance and leakage
+-------------------------------
+
+The capacitance bench of section 2.4 writes the state through GATE before the measured edges. D is
+measured with GATE high and with GATE low on either stored value, and GATE with D at either level on
+either stored value. As in section 2.4 the greatest of these is published. While GATE is high, D drives
+the storage node, the forward inverter and the keeper's gate capacitance between the storage nodes, and
+while GATE is low it drives the closed transmission gate only. At tt, in the run of section 3.5, D
+took 15.0 fF to 15.2 fF with GATE high and 1.8 fF with GATE low, and GATE took 7.6 fF to 8.6 fF.
+
+Leakage is given for the six reachable states, each with a when condition over D, GATE and Q as in the
+kit's latches. All states are copies of the cell in one DC sweep. The sweep first lowers GATE with D at
+the stored value and then moves D to its own level, so every opaque copy ends on the state that it
+stored through GATE, followed point by point. The run fails unless Q of every copy is within 1% of VDD
+of its state. An operating point alone lets the solver choose between the two stored values and the
+loop's unstable balance. An operating point of the pre-layout netlist at tt with D and GATE low
+converged on that balance and drew 0.69 mW.
+
+3.5 Results and cost
+--------------------
+
+The figures below come from one run of ``python -m shade.characterise --netlists build/extracted
+--jobs 4 shade33_dlat_1`` on the extracted netlist. Delays are at an input transition of 0.1 ns and a
+load of 10 fF, and constraints at 0.1 ns on both axes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - D to Q, rise and fall (ns)
+     - 0.2268, 0.2273
+     - 0.3382, 0.3355
+     - 0.1664, 0.1699
+   * - GATE to Q, rise and fall (ns)
+     - 0.2787, 0.2462
+     - 0.4095, 0.3621
+     - 0.2079, 0.1836
+   * - Setup, D rising and falling (ns)
+     - 0.0490, 0.1003
+     - 0.0638, 0.1299
+     - 0.0399, 0.0832
+   * - Hold, D rising and falling (ns)
+     - -0.0484, -0.0997
+     - -0.0632, -0.1293
+     - -0.0393, -0.0826
+   * - Minimum GATE pulse width (ns)
+     - 0.1190
+     - 0.1537
+     - 0.1025
+   * - Capacitance of D and GATE (fF)
+     - 15.1, 8.6
+     - 14.7, 8.2
+     - 15.7, 9.0
+   * - cell_leakage_power (pW)
+     - 1.88
+     - 237
+     - 7.32
+
+Setup and hold of one direction nearly cancel, because both searches end at the same capture
+boundary, one from the side where D arrives in time and the other from the side where it comes too
+late. The run made 225 ngspice runs on four workers and took 8.26 CPU minutes and 2.35 wall minutes
+for the three corners. By the times of its run folders, the five searches of each corner took three
+quarters of the CPU time, the GATE to Q arc 15% and the D to Q arc 8%.
+
+
+4. Limits
 =========
 
 The limits of the library follow two rules.
@@ -149,7 +337,7 @@ The resulting values from ``make lib`` are given in the table below.
      - 200
 
 
-4. Verilog models
+5. Verilog models
 =================
 
 verilog/shade33.v holds one module for each cell of the typical Liberty, with ports in the order of
@@ -158,11 +346,21 @@ primitive from its Liberty function. The specify block has one path for each tim
 cell_rise and cell_fall entries of the typical Liberty at an input transition of 0.1 ns and a load of
 10 fF. Filler cells have empty modules.
 
+The latch's module stores its state in a user primitive, shade33_latch, written into the file once
+when some cell of the Liberty has a latch group. The primitive is transparent while GATE is high, and a
+change of its notifier sets the state to x. The specify block holds the D to Q path, the GATE to Q
+path of the rising_edge arc, one $setuphold against the falling GATE for each direction of D and a
+$width check on the high GATE pulse. Every value is the typical Liberty's table entry at 0.1 ns on both
+axes, with all the digits that the Liberty prints, because that entry lies at a corner of its table
+and a rounded value could fall outside the table's range. The model uses no delayed signals, so a
+simulator that runs timing checks may treat the negative hold values as zero. Icarus Verilog, which
+the unit tests use, reads the checks but does not run them.
 
-5. Results
+
+6. Results
 ==========
 
-5.1 Delays at the typical corner
+6.1 Delays at the typical corner
 --------------------------------
 
 The delays below are entries of lib/shade33_tt_3p30V_25C.lib at 10 fF, made by ``make lib`` on the
@@ -205,7 +403,7 @@ capacitance of 4.37 fF.
      - 0.1472
      - 4.49
 
-5.2 Checks
+6.2 Checks
 ----------
 
 ``signoff run signoff/shade33.toml`` re-simulates the tables at one grid point of each arc, the pin
@@ -223,3 +421,17 @@ tests/test_accuracy.py compares the bench's simulator settings with a run at rel
 times the steps, on the NAND2's A to Y arc at tt, at the four corners of the table and at 0.1 ns and
 10 fF. Delays and transitions must agree within 1%, and agreed within 0.6% when the settings were
 chosen.
+
+tests/test_latch.py characterises the latch at tt on a pre-layout netlist that the project wrote from
+the CDL (tests/cases/latch), at 0.1 ns and 10 fF, and repeats its figures in hand-set decks written
+apart from the characteriser. The setup and hold of D rising must pass at their stated values and fail
+30% short of them, and the pulse width must write both values at its stated value and miss one of them
+30% short. This catches a value off by a factor of 2 or taken against the wrong edge. The GATE to Q
+delays must agree with a measurement in such a deck within 1%, and the leakage of the two transparent
+states with the operating point of section 2.5 within 1%. Both agreed within 0.02% when the benches
+were written.
+
+tests/test_accuracy.py searches the setup and hold of D falling at 0.1 ns on the extracted latch at tt
+again with a largest step of 2 ps instead of 50 ps and the finer tolerances above. The values must agree
+within 2 ps. When the step was chosen they came out equal, down to the last bisection interval of
+0.57 ps.

@@ -13,6 +13,11 @@ from shade.lef import read_ports
 FUNCTIONS = Path(__file__).resolve().parent.parent / "cells" / "functions.toml"
 SUPPLIES  = ("VDD", "VSS")
 
+# state variables of a latch, as the kit's Liberty names them
+STATE          = "IQ"
+STATE_INVERTED = "IQN"
+LATCH_KEYS     = ("enable", "data_in")
+
 
 class LogicError(Exception):
     pass
@@ -147,28 +152,63 @@ class Arc:
 
 
 @dataclass
+class Latch:
+    enable:         str             # transparent while high
+    data_in:        str
+    state:          str = STATE
+    state_inverted: str = STATE_INVERTED
+
+
+@dataclass
 class Cell:
     name:      str
     ports:     list                  # subcircuit order
     inputs:    list
     outputs:   dict                  # output pin: Expression
     filler:    bool = False
+    latch:     Latch = None
 
     def states(self):
         """Every assignment of the inputs, A first and slowest."""
         for values in itertools.product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, values))
 
-    def arcs(self):
+    def value(self, output, state, stored=None):
+        """Output level in an input state; a latch takes its stored bit, or D while transparent."""
+        if self.latch is None:
+            return self.outputs[output].value(state)
+        if state[self.latch.enable]:
+            stored = state[self.latch.data_in]
+        if stored is None:
+            raise LogicError(f"{self.name}: {output} holds a stored value while {self.latch.enable} is low")
+        held = {self.latch.state: stored, self.latch.state_inverted: 1 - stored}
+        return self.outputs[output].value({**state, **held})
+
+    def held_states(self):
+        """Reachable (input state, stored bit) pairs of a latch, the stored bit free while opaque."""
         found = []
-        for output, function in self.outputs.items():
+        for state in self.states():
+            if state[self.latch.enable]:
+                found.append((state, state[self.latch.data_in]))
+            else:
+                found += [(state, 0), (state, 1)]
+        return found
+
+    def arcs(self):
+        """Combinational arcs; in a latch, those that pass while it is transparent."""
+        found = []
+        for output in self.outputs:
             for pin in self.inputs:
+                if self.latch and pin == self.latch.enable:
+                    continue
                 others = [name for name in self.inputs if name != pin]
                 sides, senses = [], set()
                 for values in itertools.product((0, 1), repeat=len(others)):
                     side = dict(zip(others, values))
-                    low = function.value({**side, pin: 0})
-                    high = function.value({**side, pin: 1})
+                    if self.latch and not side[self.latch.enable]:
+                        continue
+                    low = self.value(output, {**side, pin: 0})
+                    high = self.value(output, {**side, pin: 1})
                     if low != high:
                         sides.append(side)
                         senses.add("positive_unate" if high else "negative_unate")
@@ -195,12 +235,28 @@ def load(name, functions=FUNCTIONS, schematic=None):
     inputs = [p for p in ports if directions[p] == "INPUT" and p not in SUPPLIES]
     outputs = [p for p in ports if directions[p] == "OUTPUT"]
     filler = entry.get("filler", False)
-    given = {key: value for key, value in entry.items() if key != "filler"}
+    latch = read_latch(name, entry.get("latch"), inputs)
+    given = {key: value for key, value in entry.items() if key not in ("filler", "latch")}
     if sorted(given) != sorted(outputs):
         raise LogicError(f"{name}: functions {sorted(given)} do not match the CDL outputs {outputs}")
     functions_of = {pin: Expression(given[pin]) for pin in outputs}
+    known = set(inputs) | ({latch.state, latch.state_inverted} if latch else set())
     for pin, function in functions_of.items():
-        unknown = function.pins() - set(inputs)
+        unknown = function.pins() - known
         if unknown:
             raise LogicError(f"{name}: function of {pin} names {sorted(unknown)}, which are not inputs")
-    return Cell(name, ports, inputs, functions_of, filler)
+    return Cell(name, ports, inputs, functions_of, filler, latch)
+
+
+def read_latch(name, entry, inputs):
+    """The latch table of an entry, or None when the cell has none."""
+    if entry is None:
+        return None
+    if not isinstance(entry, dict) or sorted(entry) != sorted(LATCH_KEYS):
+        raise LogicError(f"{name}: latch must give exactly {', '.join(LATCH_KEYS)}, not {entry}")
+    for key in LATCH_KEYS:
+        if entry[key] not in inputs:
+            raise LogicError(f"{name}: latch {key} {entry[key]!r} is not an input of {inputs}")
+    if entry["enable"] == entry["data_in"]:
+        raise LogicError(f"{name}: latch enable and data_in are both {entry['enable']}")
+    return Latch(entry["enable"], entry["data_in"])

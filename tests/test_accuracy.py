@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from shade import logic
-from shade.characterise import deck, grid, run
+from shade.characterise import deck, grid, latch, run
 from shade.characterise.measure import crossing, edge, read_waveforms
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -45,3 +45,30 @@ def test_bench_settings_agree_with_a_finer_run(tmp_path, monkeypatch):
 
     for coarse, exact in zip(measured(usual.folder, arc), measured(fine.folder, arc)):
         assert coarse == pytest.approx(exact, rel=0.01)
+
+
+# ---------------------------------------------------------------- latch constraints
+
+LATCH_NETLIST = ROOT / "build" / "extracted" / "shade33_dlat_1.spice"
+FINE_STEP_NS  = 0.002
+AGREE_NS      = 0.002
+
+
+def test_latch_setup_agrees_with_a_finer_run(tmp_path, monkeypatch):
+    assert LATCH_NETLIST.is_file(), f"{LATCH_NETLIST} is missing: run make lib"
+    cell = logic.load("shade33_dlat_1")
+    monkeypatch.setattr(grid, "CONSTRAINT_SLEWS_NS", [0.1])
+    program = run.ngspice()
+    found = {}
+    for kind in ("setup", "hold"):
+        search = latch.Search(tmp_path / f"usual_{kind}", cell, CORNER, LATCH_NETLIST,
+                              latch.constraint_points(kind, False))
+        found[kind] = search.perform(program)[(0, 0)]
+
+    # a twenty-fifth of the largest step and a tenth of the tolerances
+    monkeypatch.setattr(deck, "OPTIONS", FINE)
+    monkeypatch.setattr(latch, "CONSTRAINT_STEP_NS", FINE_STEP_NS)
+    for kind in ("setup", "hold"):
+        search = latch.Search(tmp_path / f"fine_{kind}", cell, CORNER, LATCH_NETLIST,
+                              latch.constraint_points(kind, False))
+        assert found[kind] == pytest.approx(search.perform(program)[(0, 0)], abs=AGREE_NS)

@@ -126,3 +126,57 @@ def test_missing_or_garbled_function_file_fails(tmp_path):
     garbled.write_text('[shade33_nand2_1]\nY = "!(A&B)"\n')
     with pytest.raises(LogicError, match="no entry"):
         logic.load("shade33_inv_1", garbled)
+
+
+# ---------------------------------------------------------------- latches
+
+LATCH     = "shade33_dlat_1"
+LATCH_CDL = logic.FUNCTIONS.parent / f"{LATCH}.cdl"
+
+
+def latch_entry(tmp_path, text):
+    functions = tmp_path / "functions.toml"
+    functions.write_text(f"[{LATCH}]\n{text}\n")
+    return logic.load(LATCH, functions, LATCH_CDL)
+
+
+def test_latch_loads_with_its_pins_and_state():
+    cell = logic.load(LATCH)
+    assert (cell.latch.enable, cell.latch.data_in, cell.latch.state) == ("GATE", "D", "IQ")
+    assert cell.outputs["Q"].text == "IQ"
+    assert [(a.pin, a.output, a.sense, a.sides) for a in cell.arcs()] == [("D", "Q", "positive_unate", [{"GATE": 1}])]
+
+
+def test_latch_states_hold_either_value_only_while_opaque():
+    cell = logic.load(LATCH)
+    held = [(state["D"], state["GATE"], cell.value("Q", state, stored)) for state, stored in cell.held_states()]
+    assert held == [(0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    with pytest.raises(LogicError, match="stored value"):
+        cell.value("Q", {"D": 1, "GATE": 0})
+
+
+def test_combinational_cell_ignores_a_stored_value():
+    assert logic.load("shade33_buf_1").value("X", {"A": 1}, stored=0) == 1
+
+
+@pytest.mark.parametrize("latch, message", [
+    ('{ enable = "CLK", data_in = "D" }', "not an input"),
+    ('{ enable = "GATE", data_in = "Q" }', "not an input"),
+    ('{ enable = "GATE", data_in = "GATE" }', "both GATE"),
+    ('{ enable = "GATE" }', "exactly enable, data_in"),
+    ('{ enable = "GATE", data_in = "D", clear = "R" }', "exactly enable, data_in"),
+    ('"GATE"', "exactly enable, data_in"),
+])
+def test_latch_entry_naming_unknown_pins_or_keys_fails(tmp_path, latch, message):
+    with pytest.raises(LogicError, match=message):
+        latch_entry(tmp_path, f'Q = "IQ"\nlatch = {latch}')
+
+
+def test_unknown_key_beside_a_latch_fails(tmp_path):
+    with pytest.raises(LogicError, match="do not match the CDL outputs"):
+        latch_entry(tmp_path, 'Q = "IQ"\nlatch = { enable = "GATE", data_in = "D" }\nclock = "GATE"')
+
+
+def test_state_without_a_latch_entry_fails(tmp_path):
+    with pytest.raises(LogicError, match="not inputs"):
+        latch_entry(tmp_path, 'Q = "IQ"')

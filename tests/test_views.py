@@ -43,7 +43,37 @@ def test_specify_delays_are_their_table_entries():
             assert float(rise) == pytest.approx(tables["cell_rise"].values[row][column], abs=1e-4)
             assert float(fall) == pytest.approx(tables["cell_fall"].values[row][column], abs=1e-4)
             checked += 1
-    assert checked == 4
+    assert checked == 5
+
+
+SETUPHOLD = re.compile(r"^\s*\$setuphold \(negedge GATE, (posedge|negedge) D, ([-\d.e]+), ([-\d.e]+), notifier\);", re.M)
+WIDTH = re.compile(r"^\s*\$width \(posedge GATE, ([-\d.e]+), 0, notifier\);", re.M)
+
+
+def constraint(cell, pin, kind, table, transitions):
+    """Entry of one constraint table at the given transitions, looked up by value."""
+    groups = [t for t in cell.subgroup("pin", pin).subgroups("timing") if t.value("timing_type") == kind]
+    assert len(groups) == 1
+    found = groups[0].table(table)
+    row = found.index_1.index(transitions[0])
+    if len(transitions) == 1:
+        return found.values[0][row] if len(found.values) == 1 else found.values[row][0]
+    return found.values[row][found.index_2.index(transitions[1])]
+
+
+def test_latch_checks_are_their_table_entries():
+    cell = liberty.read(TYPICAL).subgroup("cell", "shade33_dlat_1")
+    module = next(m.group(0) for m in MODULE.finditer(MODELS.read_text()) if m.group(1) == "shade33_dlat_1")
+    at = (verilog.TRANSITION_NS, verilog.TRANSITION_NS)
+    pairs = SETUPHOLD.findall(module)
+    assert sorted(edge for edge, _, _ in pairs) == ["negedge", "posedge"]
+    for data_edge, setup, hold in pairs:
+        table = "rise_constraint" if data_edge == "posedge" else "fall_constraint"
+        assert float(setup) == constraint(cell, "D", "setup_falling", table, at)
+        assert float(hold) == constraint(cell, "D", "hold_falling", table, at)
+        assert float(setup) != float(hold)
+    (width,) = WIDTH.findall(module)
+    assert float(width) == constraint(cell, "GATE", "min_pulse_width", "rise_constraint", at[:1])
 
 
 def test_specify_rise_and_fall_differ_so_that_a_swap_shows():
@@ -79,7 +109,7 @@ def slowest_row(pin, load):
 
 
 def test_every_output_with_arcs_has_a_max_capacitance():
-    assert len(limited_outputs()) == 3 * 3
+    assert len(limited_outputs()) == 3 * 4
 
 
 def test_max_capacitance_meets_its_rule_in_a_second_simulation(tmp_path):

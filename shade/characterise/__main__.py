@@ -12,10 +12,14 @@ from pathlib import Path
 from shade import logic
 from shade.cells import CELLS
 from shade.characterise import cell as benches
-from shade.characterise import conditions, liberty
+from shade.characterise import conditions, latch, liberty
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
 from shade.characterise.run import RunError, run_all
+
+
+def bench_of(entry):
+    return latch if entry.latch else benches
 
 
 def main():
@@ -53,7 +57,7 @@ def main():
                 netlist = Path(args.netlists) / f"{entry.name}.spice"
                 if not netlist.is_file():
                     raise conditions.ConditionsError(f"{netlist} is missing: run signoff extract")
-                plans.append((corner, entry, benches.plan(entry, corner, netlist, args.work)))
+                plans.append((corner, entry, bench_of(entry).plan(entry, corner, netlist, args.work)))
         tasks = [task for _, _, planned in plans for task in planned]
         logs = iter(run_all(tasks, args.jobs))
 
@@ -64,7 +68,7 @@ def main():
         for corner, entry, planned in plans:
             planned_logs = [next(logs) for _ in planned]
             results[corner.name].append(
-                benches.collect(entry, corner, areas[entry.name], planned, planned_logs))
+                bench_of(entry).collect(entry, corner, areas[entry.name], planned, planned_logs))
         fillers = {c.name: areas[c.name] for c in cells if c.filler}
         for corner in corners:
             text = liberty.library(corner, results[corner.name], fillers, args.netlists)
@@ -75,7 +79,7 @@ def main():
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     summary = (f"characterised {len(cells)} cells at {', '.join(c.name for c in corners)}: "
-               f"{len(tasks)} ngspice runs, {args.jobs} workers, "
+               f"{sum(getattr(task, 'runs', 1) for task in tasks)} ngspice runs, {args.jobs} workers, "
                f"{(children.ru_utime + children.ru_stime) / 60:.2f} CPU minutes, "
                f"{(time.monotonic() - started) / 60:.2f} wall minutes")
     Path(args.work).mkdir(parents=True, exist_ok=True)

@@ -22,6 +22,15 @@ class Timing:
     output: str
     sense:  str
     tables: dict            # cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power
+    kind:   str = "combinational"
+
+
+@dataclass
+class Constraint:
+    pin:     str
+    related: str
+    kind:    str            # setup_falling, hold_falling or min_pulse_width
+    tables:  dict           # rise_constraint, fall_constraint
 
 
 @dataclass
@@ -33,6 +42,7 @@ class Result:
     capacitance:     dict = field(default_factory=dict)     # pin: (rise pF, fall pF)
     leakage:         list = field(default_factory=list)     # (state, pW)
     max_capacitance: dict = field(default_factory=dict)     # output: pF
+    constraints:     list = field(default_factory=list)
 
 
 def grid_points():
@@ -44,12 +54,7 @@ def grid_points():
 def plan(cell, corner, netlist, work):
     """Every ngspice task of the cell at the corner."""
     folder = Path(work) / corner.name / cell.name
-    tasks = []
-    for arc in cell.arcs():
-        for number, side in enumerate(arc.sides):
-            name = f"arc_{arc.pin}_{arc.output}_{number}"
-            text = deck.arc_deck(cell, arc, side, corner, netlist, grid_points())
-            tasks.append(Task(folder / name, text, meta={"kind": "arc", "arc": arc, "side": side}))
+    tasks = plan_arcs(cell, corner, netlist, folder)
     for pin in cell.inputs:
         text, states, pulse = deck.capacitance_deck(cell, pin, corner, netlist)
         tasks.append(Task(folder / f"capacitance_{pin}", text,
@@ -57,6 +62,16 @@ def plan(cell, corner, netlist, work):
     if not cell.filler:
         text, states = deck.leakage_deck(cell, corner, netlist)
         tasks.append(Task(folder / "leakage", text, meta={"kind": "leakage", "states": states}))
+    return tasks
+
+
+def plan_arcs(cell, corner, netlist, folder):
+    tasks = []
+    for arc in cell.arcs():
+        for number, side in enumerate(arc.sides):
+            name = f"arc_{arc.pin}_{arc.output}_{number}"
+            text = deck.arc_deck(cell, arc, side, corner, netlist, grid_points())
+            tasks.append(Task(folder / name, text, meta={"kind": "arc", "arc": arc, "side": side}))
     return tasks
 
 
@@ -78,29 +93,46 @@ def arc_tables(folder, arc, vdd):
         for index, (start, stop) in enumerate(pulse.edges):
             input_rising = index == 0
             output_rising = input_rising == (arc.sense == "positive_unate")
-            launched = crossing(time, waves[f"v({pin})"], grid.DELAY_SHARE * vdd, input_rising, start, stop)
-            arrived, transition = edge(time, waves[f"v({output})"], output_rising, vdd, start, stop)
-
-            # energy from VDD, less its static draw and the load's CV2 when charged;
-            # the draw is read a little before the window ends, because the next
-            # edge's coupling current starts at the window's last instant
-            supply = -vdd * waves["i(vvdd)"]
-            quiet = stop - STATIC_SHARE * (stop - start)
-            energy = integral(time, supply, start, stop) * 1e-9
-            energy -= np.interp(quiet, time, supply) * (stop - start) * 1e-9
-            if output_rising:
-                energy -= load * 1e-12 * vdd ** 2
-
+            figures = edge_figures(time, waves, pin, output, (start, stop), input_rising, output_rising,
+                                   load, vdd)
             kind = "rise" if output_rising else "fall"
-            tables[f"cell_{kind}"][row, column] = arrived - launched
-            tables[f"{kind}_transition"][row, column] = transition
-            tables[f"{kind}_power"][row, column] = energy * 1e12
+            tables[f"cell_{kind}"][row, column] = figures[0]
+            tables[f"{kind}_transition"][row, column] = figures[1]
+            tables[f"{kind}_power"][row, column] = figures[2]
     return tables
+
+
+def edge_figures(time, waves, pin, output, window, input_rising, output_rising, load, vdd):
+    """Delay and transition in ns and internal energy in pJ of one output edge in its window."""
+    start, stop = window
+    launched = crossing(time, waves[f"v({pin})"], grid.DELAY_SHARE * vdd, input_rising, start, stop)
+    arrived, transition = edge(time, waves[f"v({output})"], output_rising, vdd, start, stop)
+
+    # energy from VDD, less its static draw and the load's CV2 when charged;
+    # the draw is read a little before the window ends, because the next
+    # edge's coupling current starts at the window's last instant
+    supply = -vdd * waves["i(vvdd)"]
+    quiet = stop - STATIC_SHARE * (stop - start)
+    energy = integral(time, supply, start, stop) * 1e-9
+    energy -= np.interp(quiet, time, supply) * (stop - start) * 1e-9
+    if output_rising:
+        energy -= load * 1e-12 * vdd ** 2
+    return arrived - launched, transition, energy * 1e12
 
 
 def combine(sides):
     """The slowest side state, entry by entry, for every table."""
     return {key: worst([tables[key] for tables in sides]) for key in sides[0]}
+
+
+def arc_timings(tasks, vdd):
+    """One timing of each arc, from the tables of all its side states."""
+    sides = {}
+    for task in tasks:
+        if task.meta["kind"] == "arc":
+            arc = task.meta["arc"]
+            sides.setdefault((arc.pin, arc.output), (arc, []))[1].append(arc_tables(task.folder, arc, vdd))
+    return [Timing(pin, output, arc.sense, combine(tables)) for (pin, output), (arc, tables) in sides.items()]
 
 
 # ---------------------------------------------------------------- pins and leakage
@@ -148,24 +180,22 @@ def max_capacitance(transitions, loads=None, limit=None):
 
 def collect(cell, corner, area, tasks, logs):
     result = Result(cell, corner, area)
-    sides = {}
+    result.timings = arc_timings(tasks, corner.vdd)
     for task, log in zip(tasks, logs):
         kind = task.meta["kind"]
-        if kind == "arc":
-            arc = task.meta["arc"]
-            sides.setdefault((arc.pin, arc.output), (arc, []))[1].append(
-                arc_tables(task.folder, arc, corner.vdd))
-        elif kind == "capacitance":
+        if kind == "capacitance":
             result.capacitance[task.meta["pin"]] = pin_capacitance(
                 task.folder, task.meta["pin"], task.meta["states"], task.meta["pulse"], corner.vdd)
         elif kind == "leakage":
             result.leakage = leakage(log, task.meta["states"])
 
-    for (pin, output), (arc, tables) in sides.items():
-        result.timings.append(Timing(pin, output, arc.sense, combine(tables)))
-    for output in cell.outputs:
+    limit_outputs(result)
+    return result
+
+
+def limit_outputs(result):
+    for output in result.cell.outputs:
         transitions = [t.tables[key] for t in result.timings if t.output == output
                        for key in ("rise_transition", "fall_transition")]
         if transitions:
             result.max_capacitance[output] = max_capacitance(transitions)
-    return result

@@ -5,8 +5,10 @@
 from shade.characterise import grid
 from shade.logic import condition
 
-TEMPLATE = "shade33_7x7"
-POWER    = "shade33_power_7x7"
+TEMPLATE   = "shade33_7x7"
+POWER      = "shade33_power_7x7"
+CONSTRAINT = "shade33_constraint_3x3"
+PULSE      = "shade33_pulse_3"
 
 
 def number(value):
@@ -17,16 +19,26 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
-def table(kind, template, values, indent):
+def table(kind, template, values, indent, index_1=None, index_2=None):
     pad = " " * indent
     rows = [f'{pad}    "{row(line)}"' for line in values]
     return [
         f"{pad}{kind} ({template}) {{",
-        f'{pad}  index_1 ("{row(grid.SLEWS_NS)}");',
-        f'{pad}  index_2 ("{row(grid.LOADS_PF)}");',
+        f'{pad}  index_1 ("{row(index_1 or grid.SLEWS_NS)}");',
+        f'{pad}  index_2 ("{row(index_2 or grid.LOADS_PF)}");',
         f"{pad}  values ( \\",
         ", \\\n".join(rows) + " \\",
         f"{pad}  );",
+        f"{pad}}}",
+    ]
+
+
+def line_table(kind, template, values, indent):
+    pad = " " * indent
+    return [
+        f"{pad}{kind} ({template}) {{",
+        f'{pad}  index_1 ("{row(grid.CONSTRAINT_SLEWS_NS)}");',
+        f'{pad}  values ("{row(values)}");',
         f"{pad}}}",
     ]
 
@@ -88,6 +100,16 @@ def header(corner, source):
         f'    index_1 ("{row(grid.SLEWS_NS)}");',
         f'    index_2 ("{row(grid.LOADS_PF)}");',
         "  }",
+        f"  lu_table_template ({CONSTRAINT}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{row(grid.CONSTRAINT_SLEWS_NS)}");',
+        f'    index_2 ("{row(grid.CONSTRAINT_SLEWS_NS)}");',
+        "  }",
+        f"  lu_table_template ({PULSE}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{row(grid.CONSTRAINT_SLEWS_NS)}");',
+        "  }",
     ]
     return lines
 
@@ -123,7 +145,7 @@ def cell(result):
             lines.append(f"      max_transition : {number(grid.MAX_TRANSITION_NS)};")
         for timing in (t for t in result.timings if t.output == output):
             lines += ["      timing () {", f'        related_pin : "{timing.pin}";',
-                      f"        timing_sense : {timing.sense};", "        timing_type : combinational;"]
+                      f"        timing_sense : {timing.sense};", f"        timing_type : {timing.kind};"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += table(kind, TEMPLATE, timing.tables[kind], 8)
             lines.append("      }")
@@ -134,15 +156,39 @@ def cell(result):
             lines.append("      }")
         lines.append("    }")
 
+    latch = result.cell.latch
     for pin in result.cell.inputs:
         rise, fall = result.capacitance[pin]
-        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+        lines.append(f"    pin ({pin}) {{")
+        if latch and pin == latch.enable:
+            lines.append("      clock : true;")
+        lines += ['      direction : "input";',
                   f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      fall_capacitance : {number(fall)};",
-                  f"      max_transition : {number(grid.MAX_TRANSITION_NS)};",
-                  "    }"]
+                  f"      max_transition : {number(grid.MAX_TRANSITION_NS)};"]
+        for constraint in (c for c in result.constraints if c.pin == pin):
+            lines += constraint_group(constraint)
+        lines.append("    }")
+    if latch:
+        lines += [f"    latch ({latch.state},{latch.state_inverted}) {{",
+                  f'      data_in : "{latch.data_in}";', f'      enable : "{latch.enable}";', "    }"]
     lines.append("  }")
+    return lines
+
+
+def constraint_group(constraint):
+    lines = ["      timing () {", f'        related_pin : "{constraint.related}";',
+             f"        timing_type : {constraint.kind};"]
+    for kind in ("rise_constraint", "fall_constraint"):
+        if kind not in constraint.tables:
+            continue
+        values = constraint.tables[kind]
+        if values.ndim == 1:
+            lines += line_table(kind, PULSE, values, 8)
+        else:
+            lines += table(kind, CONSTRAINT, values, 8, grid.CONSTRAINT_SLEWS_NS, grid.CONSTRAINT_SLEWS_NS)
+    lines.append("      }")
     return lines
 
 

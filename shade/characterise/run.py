@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from shade.characterise.deck import kit_root
+from shade.characterise.deck import DeckError, kit_root
+from shade.characterise.measure import MeasureError
 
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
@@ -62,16 +63,27 @@ def run(task, program):
     return text
 
 
+def perform(task, program):
+    """A Task is one ngspice run; any other task makes its own runs one after another."""
+    if isinstance(task, Task):
+        return run(task, program)
+    return task.perform(program)
+
+
 def run_all(tasks, jobs):
-    """Runs every task; the first failure is raised after all have ended."""
+    """Runs every task; the first failure is raised after all have ended.
+
+    Tasks that make several runs in turn are started first, since they take longest.
+    """
     program = ngspice()
+    order = sorted(range(len(tasks)), key=lambda number: isinstance(tasks[number], Task))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(run, task, program) for task in tasks]
+        futures = {number: pool.submit(perform, tasks[number], program) for number in order}
         logs, errors = [], []
-        for future in futures:
+        for number in range(len(tasks)):
             try:
-                logs.append(future.result())
-            except (RunError, OSError) as error:
+                logs.append(futures[number].result())
+            except (RunError, MeasureError, DeckError, OSError) as error:
                 logs.append(None)
                 errors.append(error)
     if errors:
