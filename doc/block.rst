@@ -11,9 +11,8 @@ and ``signoff run signoff/shade33.toml`` judges its final database and merged GD
 1. Function
 ===========
 
-island_ctrl decodes the switch enables of a 3.3 V island and monitors a level against a limit. It
-holds no register yet, and the plain latch joins it when that cell is built. The ports are listed in
-the table below.
+island_ctrl decodes the switch enables of a 3.3 V island, monitors a level against a limit and holds
+the monitor's results in a status register for a controller. The ports are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +36,9 @@ the table below.
    * - level[3:0], limit[3:0]
      - input
      - Monitored level and its limit.
+   * - strobe
+     - input
+     - Enable of the status register, high to follow the monitor and low to hold it.
    * - switch_en[7:0]
      - output
      - One-hot decode of mode while enable is high and fault_n is high, otherwise all low.
@@ -55,13 +57,24 @@ the table below.
    * - revision[3:0]
      - output
      - Constant 4'b1010 from tie cells.
+   * - status[1:0]
+     - output
+     - alarm in bit 1 and over in bit 0, as the status register holds them.
+
+The status register is two shade33_dlat_1 latches, status_alarm and status_over, with strobe on their
+GATE pins. While strobe is high they are transparent and status follows alarm and over. When strobe
+falls they keep the values that they held, so a controller that lowers strobe reads a steady status
+however the monitored level moves. They are the block's only state.
 
 Synthesis maps the logic to inverters and NAND2 gates on its own. It uses a tie cell only for a
-constant and leaves buffers to the flow, so the RTL instantiates every row cell by name. The ties drive
-the revision code, a buffer carries the wake request, and one inverter and one NAND2 gate the
-switches. The flow would otherwise replace the named ties with its own copies and remove the named
-buffer, so block/island_ctrl/keep.tcl sets dont_touch on the named cells after synthesis. Fill cells
-are placed by the flow from the platform's FILL_CELLS.
+constant and leaves buffers to the flow, so the RTL instantiates every row cell by name. The ties
+drive the revision code, a buffer carries the wake request, one inverter and one NAND2 gate the
+switches, and the latches form the status register. Latches are always instantiated by name, because
+synthesis infers none of the hardened ones. The flow would otherwise replace the named
+ties with its own copies and remove the named buffer, so block/island_ctrl/keep.tcl sets dont_touch
+on the named gates after synthesis. The latches are not held, because clock tree synthesis moves
+their GATE pins onto its own buffered net and a held instance refuses that. They keep their names
+through the flow all the same. Fill cells are placed by the flow from the platform's FILL_CELLS.
 
 ``python -m shade.block`` runs first in ``make block``. It reads the row cells from the LEF, which are
 the macros of CLASS CORE, and fails unless the RTL instantiates each one that is not a spacer and the
@@ -112,28 +125,59 @@ The die is 71.52 x 69.30 um and the core 51.36 x 50.82 um, which is eleven rows.
 fixed with OR_SEED = 1.
 
 The flow joins supply pins with global_connect, which skips instances that are held with dont_touch.
-keep.tcl joins the supplies of the named cells before it holds them. Without that step the routed
-check's LVS found the held cells' supply pins on nets of their own.
+keep.tcl joins the supplies of every cell, the latches among them, before it holds the named gates.
+Without that step the routed check's LVS found the held cells' supply pins on nets of their own.
 
 
 3. Timing
 =========
 
-The block has no register, so a virtual clock island_clock times its ports. The period is 4.0 ns,
-stated at the slow corner. Inputs arrive and outputs are required at 20% of the period, inputs are
-driven by shade33_buf_1 and outputs carry 10 fF. The flow times the slow corner with the ss Liberty
-and the fast corner with the ff Liberty, on parasitics that OpenRCX extracts from the routed layout with
-the flow's IHP rules.
+Two clocks of one period time the block. The virtual clock island_clock times the data ports, and the
+clock strobe_clock on the port strobe times the status latches. Their settings are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 14 14 36
+
+   * - Clock
+     - Source
+     - Period
+     - High
+     - Times
+   * - island_clock
+     - virtual
+     - 4.0 ns
+     - 0 to 2.0 ns
+     - Every input but strobe, and every output.
+   * - strobe_clock
+     - port strobe
+     - 4.0 ns
+     - 2.0 to 4.0 ns
+     - The GATE pins of the status latches.
+
+The period is stated at the slow corner. strobe is high in the second half of the period, so the
+latches open half a period after the inputs are launched and close before the next inputs arrive.
+Inputs arrive and outputs are required at 20% of the period, inputs are driven by shade33_buf_1 and
+outputs carry 10 fF. The flow builds a clock tree of shade33_buf_1 on strobe and times strobe_clock
+as propagated after that step.
+
+Data that reaches a latch after its GATE rises borrows time, up to the closing edge less the setup
+time. OpenSTA then gives such a path a slack of zero and adds the borrowed time to the paths that
+start at the latch's Q. The setup slack of strobe_clock is therefore zero whenever a latch borrows,
+and the margin shows on the island_clock paths from the latches to status.
+
+The flow times the slow corner with the ss Liberty and the fast corner with the ff Liberty, on
+parasitics that OpenRCX extracts from the routed layout with the flow's IHP rules.
 
 
 4. Results
 ==========
 
 The results below come from the flow's reports of one run of the flow on 2 cores (taskset -c 0,1,
-NUM_CORES = 2) with the configuration committed with this document. ``make check`` runs the same flow
-in CI. The worst slack at each corner comes from block/island_ctrl/corners.tcl, which prints setup and
-hold slack at both corners into the flow's final report log, because the flow's own report gives
-setup at the slow corner and hold at the fast corner only.
+NUM_CORES = 2) with the configuration committed with this document, on the LEF and Liberty files that
+hold shade33_dlat_1. ``make check`` runs the same flow in CI. The figures of the layout are given in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -142,31 +186,57 @@ setup at the slow corner and hold at the fast corner only.
    * - Figure
      - Value
    * - Cells other than fill
-     - 137 (62 NAND2, 42 inverters, 29 buffers, 2 tiehi, 2 tielo)
+     - 141 (62 NAND2, 42 inverters, 31 buffers, 2 latches, 2 tiehi, 2 tielo)
+   * - Buffers
+     - 11 on inputs, 14 on outputs, 3 in the clock tree of strobe, 2 from timing repair, and wake_buffer
    * - Fill cells
-     - 307 (277 shade33_fill_2, 30 shade33_fill_1)
+     - 291 (255 shade33_fill_2, 36 shade33_fill_1)
    * - Cell area
-     - 1315 um2
+     - 1399 um2
    * - Utilisation of the core
-     - 50.4%
+     - 53.6%
    * - Routed wire length
-     - 1338 um, with 548 vias and no violation left by the detailed router
-   * - Setup slack, slow corner
-     - 0.246 ns
-   * - Hold slack, slow corner
-     - 2.235 ns
-   * - Setup slack, fast corner
-     - 1.397 ns
-   * - Hold slack, fast corner
-     - 1.909 ns
+     - 1487 um, with 540 vias and no violation left by the detailed router
    * - Worst static IR drop, VDD and VSS
-     - 0.14 mV and 0.16 mV
+     - 0.21 mV and 0.29 mV
    * - Flow wall time, 2 cores
-     - 67 s, with 75 s of CPU time
+     - 72 s, with 79 s of CPU time
 
-The routed check of signoff passes the block's DRC with the kit's KLayout deck and its LVS with Magic
-and netgen, and finds every built row cell in the block as it is now drawn. Sign-off does not check
-the block's timing, antennas or density. The flow's antenna check found no violation.
+The worst slack at each corner comes from block/island_ctrl/corners.tcl, which prints setup and hold
+slack of each path group at both corners into the flow's final report log, because the flow's own
+report gives setup at the slow corner and hold at the fast corner only. The slacks are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - island_clock
+     - strobe_clock
+   * - Setup, slow corner
+     - 0.075 ns
+     - 0.000 ns
+   * - Hold, slow corner
+     - 2.226 ns
+     - 1.074 ns
+   * - Setup, fast corner
+     - 0.693 ns
+     - 0.600 ns
+   * - Hold, fast corner
+     - 1.904 ns
+     - 0.917 ns
+
+At the slow corner strobe reaches status_alarm 0.501 ns after its edge, through the clock tree. alarm
+reaches the latch 80 ps after it opens, so the latch borrows 80 ps of the 1.867 ns that it
+may borrow, and strobe_clock shows a slack of zero. The borrowed time runs on from Q through an output
+buffer to status[1], which meets its required time with 0.075 ns to spare. That path is the worst setup
+path of the block.
+
+The flow's antenna check found no violation. In ``signoff run signoff/shade33.toml``, run on a layout
+of this configuration that ``make block`` built on 4 cores, the routed check passed the block's DRC
+with the kit's KLayout deck, its LVS with Magic and netgen on 488 devices, and the use of every built
+row cell, shade33_dlat_1 among them. Sign-off does not check the block's timing, antennas or density.
 
 
 5. Worst path in ngspice
@@ -174,17 +244,22 @@ the block's timing, antennas or density. The flow's antenna check found no viola
 
 The slack figures come from OpenSTA on the Liberty tables, which sign-off's arcs check compares with
 ngspice cell by cell but not along a routed path. ``python -m shade.critical_path`` therefore simulates
-the worst setup path of the slow corner again. corners.tcl writes the path in full into the flow's
-reports folder as worst_path_slow.rpt. The module chains the path's cells from their extracted
-netlists at the ss corner, ties each side input to the level that lets the path through, and loads each
-output with the reported net capacitance less the Liberty capacitance of the next input in the chain,
-whose own gate is simulated. Wire resistance is left out. The first input is a straight ramp with the
-reported slew. The unit test tests/test_critical_path.py runs it on the block that ``make block`` has
-just built, and fails when a stage's delay differs from the report by more than 10% or the whole path
-by more than 5%.
+a routed path of the slow corner again. corners.tcl writes the worst setup path of each path group at
+the slow corner into the flow's reports folder as worst_paths_slow.rpt, and after them the worst path
+from an input port to an output port. The module chains only gates whose output follows an input, so
+it takes the path of least slack that runs from an input port to an output port and prints each worse
+path that it passes over. In this run it passed over the path from limit[0] into status_alarm and the
+path from status_alarm to status[1], because one ends and the other starts at a latch.
 
-The table below gives the comparison on the path of section 4, from mode[1] falling to parity falling
-through 14 cells, as printed by the module.
+The module chains the path's cells from their extracted netlists at the ss corner, ties each side
+input to the level that lets the path through, and loads each output with the reported net
+capacitance less the Liberty capacitance of the next input in the chain, whose own gate is simulated.
+Wire resistance is left out. The first input is a straight ramp with the reported slew. The unit test
+tests/test_critical_path.py runs it on the block that ``make block`` has just built, and fails when a
+stage's delay differs from the report by more than 10% or the whole path by more than 5%.
+
+The table below gives the comparison on the path from mode[1] falling to parity falling through 14
+cells, whose slack is 0.242 ns, as printed by the module.
 
 .. list-table::
    :header-rows: 1
@@ -199,94 +274,94 @@ through 14 cells, as printed by the module.
    * - input10
      - shade33_buf_1
      - fall
-     - 0.2280
-     - 0.2244
+     - 0.2217
+     - 0.2181
      - -1.6%
    * - _098_
      - shade33_inv_1
      - rise
-     - 0.1615
-     - 0.1646
-     - +1.9%
+     - 0.1518
+     - 0.1541
+     - +1.5%
    * - _099_
      - shade33_nand2_1
      - fall
-     - 0.1806
-     - 0.1840
-     - +1.9%
+     - 0.1817
+     - 0.1872
+     - +3.0%
    * - _153_
      - shade33_nand2_1
      - rise
-     - 0.1666
-     - 0.1742
-     - +4.5%
+     - 0.1839
+     - 0.1948
+     - +5.9%
    * - _155_
      - shade33_inv_1
      - fall
-     - 0.0890
-     - 0.0872
-     - -2.0%
+     - 0.0902
+     - 0.0900
+     - -0.2%
    * - _156_
      - shade33_nand2_1
      - rise
+     - 0.1034
      - 0.1042
-     - 0.1054
-     - +1.2%
+     - +0.8%
    * - _157_
      - shade33_nand2_1
      - fall
-     - 0.2166
-     - 0.2164
-     - -0.1%
+     - 0.2400
+     - 0.2401
+     - +0.0%
    * - _158_
      - shade33_inv_1
      - rise
-     - 0.1950
-     - 0.2019
-     - +3.5%
+     - 0.1941
+     - 0.1990
+     - +2.5%
    * - _185_
      - shade33_nand2_1
      - fall
-     - 0.1364
-     - 0.1362
-     - -0.1%
+     - 0.1247
+     - 0.1228
+     - -1.5%
    * - _186_
      - shade33_nand2_1
      - rise
-     - 0.1274
-     - 0.1307
-     - +2.6%
+     - 0.1218
+     - 0.1254
+     - +3.0%
    * - _187_
      - shade33_nand2_1
      - fall
-     - 0.1117
-     - 0.1103
-     - -1.3%
+     - 0.1107
+     - 0.1098
+     - -0.8%
    * - _188_
      - shade33_nand2_1
      - rise
-     - 0.1123
-     - 0.1161
-     - +3.4%
+     - 0.1119
+     - 0.1160
+     - +3.7%
    * - _189_
      - shade33_inv_1
      - fall
-     - 0.0779
+     - 0.0777
      - 0.0770
-     - -1.1%
+     - -0.9%
    * - output15
      - shade33_buf_1
      - fall
-     - 0.2000
-     - 0.2062
-     - +3.1%
+     - 0.1971
+     - 0.2036
+     - +3.3%
    * - Path
      -
      -
-     - 2.1072
-     - 2.1346
-     - +1.3%
+     - 2.1107
+     - 2.1422
+     - +1.5%
 
-The reported delay of a stage includes the wire delay of its input net, at most 1 ps on this path. The
-ngspice chain is 1.3% slower over the whole path, so the setup slack of 0.246 ns at the slow corner
-would be 0.219 ns by this simulation.
+The reported delay of a stage includes the wire delay of its input net, at most 1.1 ps on this path.
+The ngspice chain is 1.5% slower over the whole path, so the path's setup slack of 0.242 ns at the slow
+corner would be 0.211 ns by this simulation. The latch paths are not simulated again.

@@ -23,6 +23,8 @@ SKIPPED = re.compile(rf"^\s*(?:{NUMBER}\s+)*(?:[\^v]\s+)?(?:clock \S+ \((?:rise|
                      rf" \((?:ideal|propagated)\)|input external delay|\S+ \(net\))\s*$")
 ARRIVAL = re.compile(r"data arrival time\s*$")
 HEADING = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
+ENDS    = re.compile(r"^(?P<side>Startpoint|Endpoint): (?P<name>\S+) \((?P<kind>[^)]*)\)\s*$")
+SLACK   = re.compile(rf"^\s*(?P<slack>{NUMBER})\s+slack \((?:MET|VIOLATED)\)\s*$")
 
 SETTLE_NS = 2.0
 STEPS     = 4000
@@ -35,6 +37,22 @@ PATH_SHARE  = 0.05
 
 class PathError(Exception):
     pass
+
+
+@dataclass
+class Timed:
+    start:      str
+    start_kind: str
+    end:        str
+    end_kind:   str
+    slack_ns:   float
+    text:       str
+
+    def between_ports(self):
+        return self.start_kind.startswith("input port") and self.end_kind.startswith("output port")
+
+    def __str__(self):
+        return f"{self.start} ({self.start_kind}) to {self.end} ({self.end_kind}), slack {self.slack_ns:.4f} ns"
 
 
 @dataclass
@@ -58,6 +76,48 @@ class Stage:
 
 
 # ---------------------------------------------------------------- report
+
+def read_paths(text):
+    """Every path of an OpenSTA report by its two ends and its slack, in the report's order."""
+    chunks = re.split(r"(?m)^(?=Startpoint: )", text)
+    for line in chunks[0].splitlines():
+        if line.strip() and not line.startswith("#"):
+            raise PathError(f"cannot read the report line '{line.strip()}' before the first path")
+    found = []
+    for chunk in chunks[1:]:
+        lines = chunk.splitlines()
+
+        # OpenSTA wraps a long end onto an indented second line
+        header = []
+        for line in lines:
+            if line.startswith("Path Group:") or not line.strip():
+                break
+            if line[0].isspace() and header:
+                header[-1] += " " + line.strip()
+            else:
+                header.append(line)
+        ends = [ENDS.match(line) for line in header]
+        if len(ends) != 2 or not all(ends) or [end.group("side") for end in ends] != ["Startpoint", "Endpoint"]:
+            raise PathError(f"cannot read the path ends '{' '.join(header)}'")
+        slacks = [match for match in map(SLACK.match, lines) if match]
+        start, end = ends
+        if len(slacks) != 1:
+            raise PathError(f"the path from {start.group('name')} to {end.group('name')} has {len(slacks)} slack lines")
+        found.append(Timed(start.group("name"), start.group("kind"), end.group("name"), end.group("kind"),
+                           float(slacks[0].group("slack")), chunk))
+    if not found:
+        raise PathError("the report holds no path")
+    return found
+
+
+def choose(timed):
+    """The worst path from an input port to an output port, and the worse paths passed over."""
+    ordered = sorted(timed, key=lambda path: path.slack_ns)
+    for number, path in enumerate(ordered):
+        if path.between_ports():
+            return path, ordered[:number]
+    raise PathError("the report holds no path from an input port to an output port")
+
 
 def read_report(text):
     """Points of the first path of an OpenSTA full report with the Cap field."""
@@ -222,7 +282,8 @@ def main(argv=None):
         corner = next((c for c in conditions.corners() if c.name == args.corner), None)
         if corner is None:
             raise PathError(f"no corner {args.corner}")
-        path = stages(read_report(args.report.read_text()))
+        chosen, passed = choose(read_paths(args.report.read_text()))
+        path = stages(read_report(chosen.text))
         library = liberty.read(args.liberty)
         simulated = simulate(path, corner, args.netlists, library, args.work)
     except (OSError, PathError, LibertyError, LogicError, DeckError, RunError, MeasureError,
@@ -230,6 +291,9 @@ def main(argv=None):
         print(f"critical_path: {error}", file=sys.stderr)
         return 1
 
+    for timed in passed:
+        print(f"passed over: {timed}")
+    print(f"simulated:   {chosen}")
     report = reported(path)
     print(f"{'stage':<12} {'cell':<18} {'edge':<5} {'report (ns)':>12} {'ngspice (ns)':>13} {'share':>8}")
     for stage, told, seen in zip(path, increments(report), increments(simulated)):

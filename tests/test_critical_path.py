@@ -13,7 +13,8 @@ from shade.critical_path import PathError
 
 ROOT     = Path(__file__).parent.parent
 CASE     = Path(__file__).parent / "cases" / "critical_path" / "worst_path_slow.rpt"
-LIVE     = ROOT / "build" / "block" / "flow" / "reports" / "shade33" / "island_ctrl" / "base" / "worst_path_slow.rpt"
+PATHS    = Path(__file__).parent / "cases" / "block" / "worst_paths_slow.rpt"
+LIVE     = ROOT / "build" / "block" / "flow" / "reports" / "shade33" / "island_ctrl" / "base" / "worst_paths_slow.rpt"
 SLOW_LIB = ROOT / "build" / "lib" / "shade33_ss_3p00V_125C.lib"
 NETLISTS = ROOT / "build" / "extracted"
 
@@ -72,6 +73,79 @@ def test_output_without_load_fails():
                                "             0.1739    0.1800    1.4164 v _099_/Y")
     with pytest.raises(PathError, match="no load"):
         critical_path.stages(critical_path.read_report(text))
+
+
+# ---------------------------------------------------------------- choice
+
+LATCH_START = "Startpoint: status_over (positive level-sensitive latch clocked by strobe_clock)"
+PORT_START  = "Startpoint: mode[1] (input port clocked by island_clock)"
+
+# OpenSTA puts a long end on two lines
+WRAPPED_START = "Startpoint: status_over\n            (positive level-sensitive latch clocked by strobe_clock)"
+
+
+def retimed(text, slack, start=PORT_START):
+    """The case path with another start and slack."""
+    assert PORT_START in text and "0.2460   slack (MET)" in text
+    return text.replace(PORT_START, start).replace("0.2460   slack (MET)", f"{slack:.4f}   slack (MET)")
+
+
+def test_case_holds_one_port_path():
+    timed = critical_path.read_paths(case_text())
+    assert [(path.start, path.end, path.slack_ns) for path in timed] == [("mode[1]", "parity", 0.246)]
+    assert critical_path.choose(timed) == (timed[0], [])
+
+
+@pytest.mark.parametrize("start", [LATCH_START, WRAPPED_START], ids=["one line", "wrapped"])
+def test_worse_latch_path_is_passed_over(start):
+    timed = critical_path.read_paths(retimed(case_text(), 0.1784, start) + case_text())
+    chosen, passed = critical_path.choose(timed)
+    assert (chosen.start, chosen.slack_ns) == ("mode[1]", 0.246)
+    assert [(path.start, path.start_kind) for path in passed] == [
+        ("status_over", "positive level-sensitive latch clocked by strobe_clock")]
+    assert critical_path.read_report(chosen.text)[0].pin == "mode[1]"
+
+
+def test_port_path_chosen_by_slack_not_by_order():
+    text = case_text() + retimed(case_text(), 0.3000, LATCH_START) + retimed(case_text(), 0.1500)
+    chosen, passed = critical_path.choose(critical_path.read_paths(text))
+    assert chosen.slack_ns == 0.15
+    assert passed == []
+
+
+def test_block_report_passes_over_its_latch_paths():
+    """A report of the block with its latches, whose two worst paths start or end at one."""
+    chosen, passed = critical_path.choose(critical_path.read_paths(PATHS.read_text()))
+    assert [(path.start, path.end) for path in passed] == [("limit[0]", "status_alarm"), ("status_alarm", "status[1]")]
+    assert passed[1].start_kind == "positive level-sensitive latch clocked by strobe_clock"
+    assert (chosen.start, chosen.end, chosen.slack_ns) == ("mode[1]", "parity", 0.2422)
+    assert len(critical_path.stages(critical_path.read_report(chosen.text))) == 14
+
+
+def test_latch_paths_only_fail():
+    with pytest.raises(PathError, match="no path from an input port to an output port"):
+        critical_path.choose(critical_path.read_paths(retimed(case_text(), 0.1784, LATCH_START)))
+
+
+def test_path_without_slack_fails():
+    with pytest.raises(PathError, match="0 slack lines"):
+        critical_path.read_paths(case_text().replace("slack (MET)", "slack"))
+
+
+def test_unread_path_ends_fail():
+    with pytest.raises(PathError, match="cannot read the path ends"):
+        critical_path.read_paths(case_text().replace("Endpoint: parity (output port clocked by island_clock)",
+                                                     "Endpoint: parity"))
+
+
+def test_text_before_the_first_path_fails():
+    with pytest.raises(PathError, match="before the first path"):
+        critical_path.read_paths("No paths found.\n" + case_text())
+
+
+def test_report_without_path_fails():
+    with pytest.raises(PathError, match="no path"):
+        critical_path.read_paths("# worst_paths_slow.rpt\n")
 
 
 # ---------------------------------------------------------------- bench
@@ -142,8 +216,9 @@ def test_stage_count_mismatch_fails(two_stages):
 # ---------------------------------------------------------------- the routed block
 
 def test_routed_worst_path_agrees_with_ngspice(tmp_path):
-    """The flow's worst setup path at the slow corner, simulated again at ss."""
-    path = critical_path.stages(critical_path.read_report(LIVE.read_text()))
+    """The flow's worst port to port setup path at the slow corner, simulated again at ss."""
+    chosen, _ = critical_path.choose(critical_path.read_paths(LIVE.read_text()))
+    path = critical_path.stages(critical_path.read_report(chosen.text))
     report = critical_path.reported(path)
     simulated = critical_path.simulate(path, ss_corner(), NETLISTS, liberty.read(SLOW_LIB), tmp_path / "run")
     assert critical_path.compare(path, report, simulated) == []

@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -12,11 +13,14 @@ from shade import liberty, verilog
 from shade.verilog import VerilogError
 
 SCHEMATICS = {
-    "shade33_inv_1":   ("Y A VDD VSS",    "A:I Y:O VDD:B VSS:B"),
-    "shade33_nand2_1": ("Y A B VDD VSS",  "A:I B:I Y:O VDD:B VSS:B"),
-    "shade33_tiehi":   ("L_HI VDD VSS",   "L_HI:O VDD:B VSS:B"),
-    "shade33_fill_1":  ("VDD VSS",        "VDD:B VSS:B"),
+    "shade33_inv_1":   ("Y A VDD VSS",      "A:I Y:O VDD:B VSS:B"),
+    "shade33_nand2_1": ("Y A B VDD VSS",    "A:I B:I Y:O VDD:B VSS:B"),
+    "shade33_tiehi":   ("L_HI VDD VSS",     "L_HI:O VDD:B VSS:B"),
+    "shade33_fill_1":  ("VDD VSS",          "VDD:B VSS:B"),
+    "shade33_dlat_1":  ("Q D GATE VDD VSS", "D:I GATE:I Q:O VDD:B VSS:B"),
 }
+
+LATCH = Path(__file__).parent / "cases" / "verilog" / "shade33_dlat_1.lib"
 
 TRANSITIONS = "0.02, 0.05, 0.1, 0.5"
 LOADS       = "0.005, 0.01, 0.05"
@@ -221,8 +225,9 @@ REFUSED = {
     "pin not in the CDL":   (lambda: library(cell("shade33_tiehi", pin("L_HI", "output", "1"), pin("Z", "output", "0"))),
                              "do not match the CDL"),
     "direction differs":    (lambda: library(cell("shade33_tiehi", pin("L_HI", "input"))), "INPUT in the Liberty"),
-    "latch":                (lambda: library(cell("shade33_inv_1", pin("A", "input"), pin("Y", "output", "!A"),
-                                                  lines=['    latch (IQ, IQN) { data_in : "A" ; }'])), "latch"),
+    "flip-flop":            (lambda: library(cell("shade33_inv_1", pin("A", "input"), pin("Y", "output", "!A"),
+                                                  lines=['    ff (IQ, IQN) { next_state : "A" ; clocked_on : "A" ; }'])),
+                             "ff group"),
 }
 
 
@@ -253,6 +258,186 @@ def test_command_reports_error(cdl, tmp_path, capsys):
     assert not out.exists()
 
 
+# ---------------------------------------------------------------- latch
+
+SPECIFY = {
+    "path":      re.compile(r"^    \((?P<input>\w+) => (?P<output>\w+)\) = \((?P<rise>[-\d.]+), (?P<fall>[-\d.]+)\);$"),
+    "edge":      re.compile(r"^    \((?P<edge>posedge|negedge) (?P<input>\w+) => \((?P<output>\w+) : (?P<data>\w+)\)\) = "
+                            r"\((?P<rise>[-\d.]+), (?P<fall>[-\d.]+)\);$"),
+    "setuphold": re.compile(r"^    \$setuphold \((?P<edge>posedge|negedge) (?P<reference>\w+), "
+                            r"(?P<data_edge>posedge|negedge) (?P<data>\w+), (?P<setup>\S+), (?P<hold>\S+), notifier\);$"),
+    "width":     re.compile(r"^    \$width \((?P<edge>posedge|negedge) (?P<pin>\w+), (?P<limit>\S+), 0, notifier\);$"),
+}
+
+DELAY_POINT = {"input_net_transition": 0.1, "total_output_net_capacitance": 0.01}
+CHECK_POINT = {"constrained_pin_transition": 0.1, "related_pin_transition": 0.1}
+SUFFIX      = {"posedge": "rising", "negedge": "falling"}
+CONSTRAINT  = {"posedge": "rise_constraint", "negedge": "fall_constraint"}
+
+
+def specify(text):
+    """Each specify line of the text as its kind and fields; a line of no known kind fails."""
+    body = text[text.index("  specify\n") + len("  specify\n"):text.index("  endspecify\n")]
+    found = []
+    for line in body.splitlines():
+        kinds = [(kind, pattern.match(line)) for kind, pattern in SPECIFY.items() if pattern.match(line)]
+        assert len(kinds) == 1, f"cannot read the specify line '{line}'"
+        found.append((kinds[0][0], kinds[0][1].groupdict()))
+    return found
+
+
+def timing_of(cell, pin, related, kind):
+    groups = [timing for timing in cell.subgroup("pin", pin).subgroups("timing")
+              if timing.value("related_pin") == related and timing.value("timing_type", "combinational") == kind]
+    assert len(groups) == 1, f"{len(groups)} {kind} groups from {related} on {pin}"
+    return groups[0]
+
+
+def entry(timing, name, point):
+    """The table entry at the point, found by the table's own variable names."""
+    table = timing.table(name)
+    indices = (table.index_1, table.index_2)[:len(table.variables)]
+    places = [index.index(point[variable]) for index, variable in zip(indices, table.variables)]
+    return table.values[places[0]][places[1]] if len(places) == 2 else table.values[0][places[0]]
+
+
+def latch_model(cdl, text=None):
+    return generate(LATCH.read_text() if text is None else text, cdl)
+
+
+def edit(text, old, new):
+    assert old in text, old
+    return text.replace(old, new)
+
+
+def cut(text, marker, after=None):
+    """The text less the innermost group around the first line with marker, looked for after the line with after."""
+    lines = text.splitlines(keepends=True)
+    start = 0 if after is None else next(number for number, line in enumerate(lines) if after in line)
+    first = next(number for number in range(start, len(lines)) if marker in lines[number])
+    depth = 0
+    while True:
+        depth += lines[first].count("{") - lines[first].count("}")
+        if depth > 0:
+            break
+        first -= 1
+    last, depth = first, 0
+    while True:
+        depth += lines[last].count("{") - lines[last].count("}")
+        if depth == 0:
+            break
+        last += 1
+    return "".join(lines[:first] + lines[last + 1:])
+
+
+def test_latch_module(cdl):
+    text = latch_model(cdl)
+    body = text[text.index("`celldefine"):]
+
+    assert f"primitive {verilog.PRIMITIVE} (state, notifier, enable, data);" in text
+    assert body.splitlines()[:14] == [
+        "`celldefine",
+        "module shade33_dlat_1 (Q, D, GATE);",
+        "",
+        "  output Q;",
+        "  input  D;",
+        "  input  GATE;",
+        "",
+        "  reg  notifier;",
+        "  wire IQ;",
+        "  wire Q_function;",
+        "",
+        f"  {verilog.PRIMITIVE} (IQ, notifier, GATE, D);",
+        "  assign Q_function = IQ;",
+        "  buf (Q, Q_function);",
+    ]
+    assert [kind for kind, _ in specify(text)] == ["path", "edge", "setuphold", "setuphold", "width"]
+
+
+# The second index set puts 0.1 ns in the middle of each constraint table.
+@pytest.mark.parametrize("points", ["0.1, 0.5, 2.5", "0.02, 0.1, 2.5"], ids=["corner", "middle"])
+def test_latch_values_are_table_entries(points, cdl):
+    text = edit(LATCH.read_text(), '"0.1, 0.5, 2.5"', f'"{points}"')
+    cell = liberty.parse(text).subgroup("cell", "shade33_dlat_1")
+
+    # written value, table entry, allowed difference
+    pairs = []
+    for kind, line in specify(latch_model(cdl, text)):
+        if kind == "path":
+            timing = timing_of(cell, line["output"], line["input"], "combinational")
+            pairs += [(line["rise"], entry(timing, "cell_rise", DELAY_POINT), 0.5e-4),
+                      (line["fall"], entry(timing, "cell_fall", DELAY_POINT), 0.5e-4)]
+        elif kind == "edge":
+            assert line["data"] == "D"
+            timing = timing_of(cell, line["output"], line["input"], f"{SUFFIX[line['edge']]}_edge")
+            pairs += [(line["rise"], entry(timing, "cell_rise", DELAY_POINT), 0.5e-4),
+                      (line["fall"], entry(timing, "cell_fall", DELAY_POINT), 0.5e-4)]
+        elif kind == "setuphold":
+            table = CONSTRAINT[line["data_edge"]]
+            for check in ("setup", "hold"):
+                timing = timing_of(cell, line["data"], line["reference"], f"{check}_{SUFFIX[line['edge']]}")
+                pairs.append((line[check], entry(timing, table, CHECK_POINT), 0.0))
+        else:
+            timing = timing_of(cell, line["pin"], line["pin"], "min_pulse_width")
+            pairs.append((line["limit"], entry(timing, CONSTRAINT[line["edge"]], CHECK_POINT), 0.0))
+
+    # Entries apart by more than the rounding, so a swap cannot pass
+    entries = [table_entry for _, table_entry, _ in pairs]
+    assert len(pairs) == 9
+    assert len({round(value, 4) for value in entries}) == len(entries)
+    for written, table_entry, allowed in pairs:
+        assert abs(float(written) - table_entry) <= allowed, (written, table_entry)
+
+
+def test_latch_inverse_output(cdl):
+    text = edit(LATCH.read_text(), 'function : "IQ" ;', 'function : "IQN" ;')
+    model = latch_model(cdl, text)
+
+    assert "  wire IQN;\n" in model
+    assert "  not (IQN, IQ);\n  assign Q_function = IQN;\n" in model
+
+
+LATCH_REFUSED = {
+    "no data_in":           (lambda text: edit(text, '      data_in : "D" ;\n', ""), "has no data_in"),
+    "no enable":            (lambda text: edit(text, '      enable : "GATE" ;\n', ""), "has no enable"),
+    "latch with clear":     (lambda text: edit(text, '      enable : "GATE" ;\n', '      enable : "GATE" ;\n      clear : "D" ;\n'),
+                             "clear is not modelled"),
+    "flip-flop":            (lambda text: edit(text, "    latch (IQ, IQN) {", "    ff (IQ, IQN) {"), "ff group"),
+    "no latch group":       (lambda text: cut(text, "latch (IQ, IQN)"), r"names \['IQ'\], which are not inputs"),
+    "no setup table":       (lambda text: cut(text, "rise_constraint", after="timing_type : setup_falling"),
+                             r"setup_falling: timing group on line \d+ has no rise_constraint"),
+    "no hold table":        (lambda text: cut(text, "fall_constraint", after="timing_type : hold_falling"),
+                             r"hold_falling: timing group on line \d+ has no fall_constraint"),
+    "no setup group":       (lambda text: cut(text, "timing_type : setup_falling"), "no setup group against negedge GATE"),
+    "no hold group":        (lambda text: cut(text, "timing_type : hold_falling"), "no hold group against negedge GATE"),
+    "no pulse width group": (lambda text: cut(text, "timing_type : min_pulse_width"), "no min_pulse_width group on GATE"),
+    "no pulse width table": (lambda text: cut(text, "rise_constraint (shade33_width_3)"),
+                             "has no rise_constraint or fall_constraint"),
+    "no 0.1 ns point":      (lambda text: edit(text, '"0.1, 0.5, 2.5"', '"0.2, 0.5, 2.5"'),
+                             "constrained_pin_transition 0.1 is not an index point"),
+    "no 0.1 ns related":    (lambda text: edit(text, 'index_2 ("0.1, 0.5, 2.5")', 'index_2 ("0.2, 0.5, 2.5")'),
+                             "related_pin_transition 0.1 is not an index point"),
+    "constraint axes":      (lambda text: edit(text, "variable_1 : constrained_pin_transition ;\n    variable_2",
+                                           "variable_1 : input_net_transition ;\n    variable_2"), "runs over"),
+    "no D arc":             (lambda text: cut(text, "timing_type : combinational"), "no timing arc from D to Q"),
+    "no GATE arc":          (lambda text: cut(text, "timing_type : rising_edge"),
+                             "no rising_edge or falling_edge arc from GATE to Q"),
+    "edge arc from D":      (lambda text: edit(text, "timing_type : combinational", "timing_type : rising_edge"),
+                             "arc from D, which does not enable the latch"),
+    "when on a check":      (lambda text: edit(text, "timing_type : setup_falling ;\n",
+                                           'timing_type : setup_falling ;\n        when : "GATE" ;\n'),
+                             "when condition on a timing check"),
+}
+
+
+@pytest.mark.parametrize("case", LATCH_REFUSED)
+def test_latch_refused(case, cdl):
+    change, message = LATCH_REFUSED[case]
+
+    with pytest.raises(VerilogError, match=message):
+        latch_model(cdl, change(LATCH.read_text()))
+
+
 # ---------------------------------------------------------------- simulation
 
 TESTBENCH = """\
@@ -272,19 +457,24 @@ endmodule
 """
 
 
+UNCHECKED = re.compile(r"^\S+:\d+: warning: Timing checks are not supported\.")
+
+
 def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on the PATH; the Verilog tests need Icarus Verilog"
     return path
 
 
-def compile_models(folder, text, *extra):
+def compile_models(folder, text, *extra, checks=0):
+    """The compiled program; Icarus warns once for each timing check, which it parses but does not run."""
     models = folder / "shade33.v"
     models.write_text(text)
     result = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(folder / "sim"), str(models), *extra],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
+    warnings = result.stderr.splitlines()
+    assert len(warnings) == checks and all(UNCHECKED.match(line) for line in warnings), result.stderr
     return folder / "sim"
 
 
@@ -305,3 +495,64 @@ def test_simulated_delays(cdl, tmp_path):
     rise, fall = round(float(RISE_AT_POINT) * 1000), round(float(FALL_AT_POINT) * 1000)
     assert (rise, fall) == (56, 46)
     assert events == [[str(rise), "1"], [str(1000 + fall), "0"], [str(2000 + rise), "1"]]
+
+
+# The setup time at 0.1 ns is 126 ps for a rising D, so D rising 60 ps
+# before GATE falls violates it. Icarus parses timing checks but does not
+# run them, so the bench toggles the notifier at that closing edge as a
+# checker would.
+LATCH_BENCH = """\
+`timescale 1ps/1ps
+module bench;
+  reg  D, GATE;
+  wire Q;
+  shade33_dlat_1 latch (.Q(Q), .D(D), .GATE(GATE));
+  always @(Q) $display("%0t %b", $time, Q);
+  initial begin
+    D = 1'b0; GATE = 1'b1;
+    #1000 D = 1'b1;
+    #1000 D = 1'b0;
+    #1000 GATE = 1'b0;
+    #1000 D = 1'b1;
+    #1000 D = 1'b0;
+    #1000 D = 1'b1;
+    #1000 GATE = 1'b1;
+    #1000 D = 1'b0;
+    #940  D = 1'b1;
+    #60   GATE = 1'b0;
+          latch.notifier = latch.notifier === 1'b0;
+    #1000 GATE = 1'b1;
+    #1000 $finish;
+  end
+endmodule
+"""
+
+
+def test_latch_compiles(cdl, tmp_path):
+    compile_models(tmp_path, latch_model(cdl), checks=3)
+
+
+def test_latch_simulated(cdl, tmp_path):
+    bench = tmp_path / "bench.v"
+    bench.write_text(LATCH_BENCH)
+    model = latch_model(cdl)
+    program = compile_models(tmp_path, model, str(bench), checks=3)
+
+    setup = next(line["setup"] for kind, line in specify(model) if kind == "setuphold" and line["data_edge"] == "posedge")
+    assert float(setup) * 1000 > 60
+
+    result = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    events = [(int(time), value) for time, value in
+              (line.split() for line in result.stdout.splitlines() if re.match(r"^\d+ [01xz]$", line))]
+
+    # D to Q is 288 ps rising and 237 ps falling, GATE to Q 357 ps rising
+    transparent = [(1288, "1"), (2237, "0")]
+    reopened = [(7357, "1"), (8237, "0")]
+    assert events[0][1] == "0"
+    assert events[1:3] == transparent
+    assert events[3:5] == reopened
+
+    # The late D never reaches Q; the notifier leaves it unknown until GATE opens
+    assert events[5][1] == "x" and 9000 <= events[5][0] < 10000
+    assert events[6:] == [(10357, "1")]

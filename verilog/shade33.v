@@ -5,6 +5,29 @@
 
 `timescale 1ns/1ps
 
+primitive shade33_latch (state, notifier, enable, data);
+
+  output state;
+  reg    state;
+  input  notifier, enable, data;
+
+  table
+  // notifier  enable  data  :  state  :  next
+     *         ?       ?     :  ?      :  x ;
+     ?         (?1)    0     :  ?      :  0 ;
+     ?         (?1)    1     :  ?      :  1 ;
+     ?         1       (?0)  :  ?      :  0 ;
+     ?         1       (?1)  :  ?      :  1 ;
+     ?         (?0)    ?     :  ?      :  - ;
+     ?         0       *     :  ?      :  - ;
+     ?         (?x)    0     :  0      :  - ;
+     ?         (?x)    1     :  1      :  - ;
+     ?         x       (?0)  :  0      :  - ;
+     ?         x       (?1)  :  1      :  - ;
+  endtable
+
+endprimitive
+
 `celldefine
 module shade33_buf_1 (X, A);
 
@@ -18,6 +41,32 @@ module shade33_buf_1 (X, A);
 
   specify
     (A => X) = (0.1404, 0.1472);
+  endspecify
+
+endmodule
+`endcelldefine
+
+`celldefine
+module shade33_dlat_1 (Q, D, GATE);
+
+  output Q;
+  input  D;
+  input  GATE;
+
+  reg  notifier;
+  wire IQ;
+  wire Q_function;
+
+  shade33_latch (IQ, notifier, GATE, D);
+  assign Q_function = IQ;
+  buf (Q, Q_function);
+
+  specify
+    (D => Q) = (0.2268, 0.2273);
+    (posedge GATE => (Q : D)) = (0.2787, 0.2462);
+    $setuphold (negedge GATE, posedge D, 0.0489909, -0.0484212, notifier);
+    $setuphold (negedge GATE, negedge D, 0.100261, -0.0996907, notifier);
+    $width (posedge GATE, 0.119024, 0, notifier);
   endspecify
 
 endmodule

@@ -11,7 +11,15 @@ foreach corner $::env(CORNERS) {
   }
 }
 
-# Worst setup path at the slow corner, which python -m shade.critical_path
-# simulates again in ngspice
-report_checks -path_delay max -scenes slow -format full -fields {capacitance slew input_pin} -digits 4 \
-  > $::env(REPORTS_DIR)/worst_path_slow.rpt
+# ---------------------------------------------------------------- worst paths
+
+# Worst setup path of each path group at the slow corner, then the worst
+# from an input port to an output port. A path that starts or ends at a
+# latch cannot be chained in ngspice, so python -m shade.critical_path
+# simulates the worst port to port path again and names the worse ones.
+set fields {capacitance slew input_pin}
+set paths  $::env(REPORTS_DIR)/worst_paths_slow.rpt
+
+report_checks -path_delay max -scenes slow -format full -fields $fields -digits 4 > $paths
+report_checks -path_delay max -scenes slow -from [all_inputs -no_clocks] -to [all_outputs] \
+  -format full -fields $fields -digits 4 >> $paths

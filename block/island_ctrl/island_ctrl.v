@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// island_ctrl.v : switch decoder and monitor of a 3.3 V island
+// island_ctrl.v : switch decoder, monitor and status of a 3.3 V island
 // ----------------------------------------------------------------------------
 
 module island_ctrl (
@@ -9,12 +9,14 @@ module island_ctrl (
     input  wire       wake,
     input  wire [3:0] level,
     input  wire [3:0] limit,
+    input  wire       strobe,
     output wire [7:0] switch_en,
     output wire       over,
     output wire       alarm,
     output wire       parity,
     output wire       awake,
-    output wire [3:0] revision
+    output wire [3:0] revision,
+    output wire [1:0] status
 );
 
     // ------------------------------------------------------------ library cells by name
@@ -43,5 +45,13 @@ module island_ctrl (
     assign alarm  = fault | over | (wake_buffered & ~enable);
     assign parity = ^{mode, level, limit};
     assign awake  = wake_buffered & ~blocked;
+
+    // ------------------------------------------------------------ status register
+
+    // Latches are named here, as synthesis would infer none of the hardened
+    // ones. They follow over and alarm while strobe is high and hold them
+    // for the controller while it is low.
+    shade33_dlat_1  status_over  (.D(over),  .GATE(strobe), .Q(status[0]));
+    shade33_dlat_1  status_alarm (.D(alarm), .GATE(strobe), .Q(status[1]));
 
 endmodule
