@@ -14,6 +14,7 @@ def build(template):
     wire, space = r.nm("M1.a"), r.nm("M1.b")
     half_wire = wire // 2
     contact = r.nm("Cnt.a") // 2
+    grid = r.nm("grid")
     landing_end = r.nm("V1.a") // 2 + r.nm("V1.c1")
 
     # ---------------------------------------------------------------- levels
@@ -64,8 +65,8 @@ def build(template):
     # ---------------------------------------------------------------- gate_n
     # Drains joined through the gap, then along the bottom track to the keeper
     # clock and transmission-gate column.
-    low_strip, high_strip = s.n_contacts(gate_n), s.p_contacts(gate_n)
-    rise(gate_n, bottom_low, high_strip[3])
+    s.n_contacts(gate_n)
+    rise(gate_n, bottom_low, s.p_contacts(gate_n)[3])
     run(gate_n, gate_3, bottom_low + half_wire)
     rise(gate_3, bottom_low, low)
     s.metal1(*s.poly_contact(gate_3, low))
@@ -90,12 +91,11 @@ def build(template):
     # The NMOS and PMOS sides of store meet through one Metal2 jumper, so the
     # gap stays free for D; the PMOS side leaves on the first upper track.
     jumper = tracks[6]
-    n_side = s.single_contact(store_n_side, n_single)
+    s.single_contact(store_n_side, n_single)
     run(store_n_side, jumper, n_single)
     below = s.via1(jumper, n_single)
     p_side = s.single_contact(store_p_side, p_single)
-    above_y = p_single + contact + r.nm("V1.a") // 2 + 5
-    above = s.via1(jumper, above_y)
+    above = s.via1(jumper, p_single + contact + r.nm("V1.a") // 2 + grid)
     s.metal1(above[0], above[1], p_side[2], above[3])
     s.metal2(jumper - r.nm("Mn.a") // 2, below[1], jumper + r.nm("Mn.a") // 2, above[3])
     rise(store_p_side, p_side[1], track_1 + half_wire)
@@ -106,9 +106,11 @@ def build(template):
 
     # ---------------------------------------------------------------- store_n
     # Drains of the forward inverter reach the output inverter's gate low and
-    # high, and the keeper's data column over the second upper track.
-    data_x = gate_2 - (r.nm("Gat.a3") // 2 - half_wire) + 5
-    low_drain, high_drain = s.n_contacts(store_n_drain), s.p_contacts(store_n_drain)
+    # high, and the keeper's data column over the second upper track. That
+    # column is entered at its left edge, clear of the store landing.
+    data_x = gate_2 - t.length // 2 + half_wire + grid
+    low_drain = s.n_contacts(store_n_drain)
+    s.p_contacts(store_n_drain)
     rise(store_n_drain, low_drain[1], low + half_wire)
     run(store_n_drain, gate_f, low)
     rise(store_n_drain, high - half_wire, track_2 + half_wire)
@@ -120,7 +122,7 @@ def build(template):
     s.metal1(*s.poly_contact(data_x, high))
 
     # ---------------------------------------------------------------- Q
-    low_q, high_q = s.joined(q_drain)
+    low_q, _ = s.joined(q_drain)
     landing = s.landing(tracks[13], middle)
     s.pin("Q", min(low_q[0], landing[0]), landing[1], max(low_q[2], landing[2]), landing[3])
     return s
