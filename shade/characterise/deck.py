@@ -129,13 +129,16 @@ def arc_deck(cell, arc, side, corner, netlist, points):
     for number, (slew, load) in enumerate(points):
         pulse = Pulse(slew, load)
         values = pulse.points(corner.vdd).replace("n ", "e-9 ")
-        lines.append(f"alter @v{pin}[pwl] = [ {values} ]")
-        lines.append(f"alter cload = {load * 1e-12:.6g}")
-        lines.append(pulse.tran())
-        lines.append(f"wrdata point_{number}.txt v({pin}) v({output}) i(vvdd)")
-        lines.append("destroy all")
+        lines += point_lines(number, [(pin, values)], load, pulse.tran(), f"v({pin}) v({output}) i(vvdd)")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def point_lines(number, drives, load_pf, tran, probes):
+    """One grid point of a .control loop: new drives and load, a transient, point_N.txt."""
+    lines = [f"alter @v{source}[pwl] = [ {values} ]" for source, values in drives]
+    return lines + [f"alter cload = {load_pf * 1e-12:.6g}", tran,
+                    f"wrdata point_{number}.txt {probes}", "destroy all"]
 
 
 def capacitance_deck(cell, pin, corner, netlist):

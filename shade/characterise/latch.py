@@ -160,12 +160,8 @@ def gate_deck(cell, corner, netlist, points):
     for number, (slew, load) in enumerate(points):
         sequence = GateSequence(slew, load)
         data_drive, gate_drive = sequence.drives(corner.vdd)
-        lines.append(f"alter @v{data}[pwl] = [ {pwl(data_drive)} ]")
-        lines.append(f"alter @v{enable}[pwl] = [ {pwl(gate_drive)} ]")
-        lines.append(f"alter cload = {load * 1e-12:.6g}")
-        lines.append(sequence.tran())
-        lines.append(f"wrdata point_{number}.txt {probes}")
-        lines.append("destroy all")
+        drives = [(data, pwl(data_drive)), (enable, pwl(gate_drive))]
+        lines += deck.point_lines(number, drives, load, sequence.tran(), probes)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
