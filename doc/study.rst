@@ -1,0 +1,264 @@
+=====================================
+shade33 production defects and upsets
+=====================================
+
+This document describes the study of production defects in the shade33 latches and the harness that
+computes it. The figures follow the first reference document, The Impact of Production Defects on the
+Soft-Error Tolerance of Hardened Latches, sections 3 and 4, and the plan, shade33 library architecture,
+section 7. This part covers the defect set, the production test, the defect coverage DC and the
+hand-worked tiny latch that proves them. The strikes, SEV, PTVF and SEV_eff follow in the harness's
+second part.
+
+
+1. Defect set
+=============
+
+The harness reads a latch netlist, either a CDL schematic or the netlist that ``signoff extract``
+writes, and refuses any line it cannot read. The netlist holds one subcircuit of sg13_hv_nmos and
+sg13_hv_pmos devices, with capacitors and resistors allowed beside them. The external nets are the
+subcircuit's ports, and every other net of the netlist is internal.
+
+The defect set D(c) of a latch c is given in the table below. Every defect has the same probability.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Defect
+     - Injected as
+     - Name
+   * - Source open
+     - 10 MOhm in series with the source of each transistor
+     - ``open:TYPE:GATE:SOURCE:DRAIN``, by the nets of the device
+   * - Internal bridge
+     - 1 Ohm between every pair of internal nets
+     - ``bridge:NET:NET``, the two nets in alphabetical order
+   * - External bridge
+     - 1 Ohm between every internal net and every port
+     - ``bridge:NET:PORT``
+
+The source of a transistor is the diffusion terminal with fewer series channels of its own type to its
+rail, VSS for an NMOS and VDD for a PMOS. Where both terminals are equally far, the s terminal of the
+schematic decides. The harness finds that device in the CDL by its type, gate and pair of diffusion
+nets, and stops when the CDL gives no single answer. Magic writes some extracted devices with drain and
+source swapped, and the rule still opens the terminal on the rail side. Names are built from nets, not
+from device names, so a defect keeps its name between the schematic and the extracted netlist. Parallel
+devices of the same name are numbered.
+
+A latch with N_FET transistors and n_int internal nets has N_FET + n_int (n_int - 1) / 2 + 5 n_int
+defects. A defect is injected into a copy of the netlist. An open moves the source terminal to the new
+net ``defect_open`` and adds the resistor ``Rdefect`` from the old source net to it, and a bridge adds
+``Rdefect`` between its two nets.
+
+
+2. Production test
+==================
+
+The test is exhaustive over the inputs and the stored state. The cell is supplied from 3.3 V at tt
+through 10 Ohm in each rail, GATE and D come from ideal sources with edges of 0.1 ns, and Q drives
+10 fF. The clock period is 20 ns, with GATE high for the first half of each period. The sequence of three
+periods is given in the table below, with the times at which each edge starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Period
+     - GATE high
+     - D while GATE is high
+     - D while GATE is low
+     - Checked
+   * - 1
+     - 0 to 10 ns
+     - 0, from the operating point
+     - 1 from 10.3 ns, 0 from 19.7 ns
+     - writes 0, holds 0 with D at 1
+   * - 2
+     - 20 to 30 ns
+     - 0, then 1 from 22 ns
+     - 0 from 30.3 ns, 1 from 39.7 ns
+     - writes 1 while open, holds 1 with D at 0
+   * - 3
+     - 40 to 50 ns
+     - 1, then 0 from 42 ns
+     - 1 from 50.3 ns, 0 from 59.7 ns
+     - writes 0 while open, holds 0 with D at 1
+
+D turns to the opposite level 0.3 ns after GATE falls and returns to the stored level 0.3 ns before GATE
+rises, so a latch that stays transparent while GATE is low is wrong for about 9.4 ns. A value written
+while GATE is high stands for 8 ns before GATE falls. The ideal latch follows D while GATE is high and
+keeps the last value while GATE is low, with each input taken at the middle of its edge. Its Q is 0 up to
+22.05 ns, 1 up to 42.05 ns and 0 to the end at 60 ns.
+
+Q reads as 1 above VDD/2 (1.65 V) and as 0 otherwise. A defect is detected when Q differs from the ideal
+latch for longer than a quarter of the clock period, 5 ns, at a stretch. The defect-free cell must pass,
+or the run fails. ngspice integrates with Gear at a largest step of 0.05 ns. The tt corner draws no random
+value, and each run still sets the fixed seed 1.
+
+The defect coverage is DC(c, t) = sum over d in D(c) of P_D(d) (1 - t(c_d)), where t(c_d) is 1 when the
+defective cell passes the test and 0 when it fails. With equal weights, DC is the share of detected
+defects.
+
+
+3. Runner and reports
+=====================
+
+``python -m shade.study test NETLIST --out DIR`` runs the test of the defect-free cell and of every
+defect, each as its own task in its own run folder under DIR/work, with one ngspice thread a run and as
+many workers as the machine has cores (``--jobs``). ``--schematic CDL`` gives the CDL for ties of the
+source rule, ``--only NAME`` limits the run to the named defects, and ``python -m shade.study list
+NETLIST`` prints the defect names. A task's folder holds the injected netlist and the deck, so a task
+can run on any machine that has the kit.
+
+The run writes two files into DIR. defects.csv has a row for each defect with its name, whether it was
+detected, the longest time that Q was wrong and when that stretch began. summary.toml names the command,
+the commit, the corner and the seed, and gives the defect count, the detected count, DC, the defect-free
+cell's longest wrong time and the CPU time of the ngspice runs. Any failed run, unread waveform or
+defect-free cell that fails the test ends the command with an error and no tables.
+
+
+4. The tiny latch
+=================
+
+tests/cases/study/tiny_latch.cdl is a dynamic D latch of 8 transistors, written to be worked out by hand.
+Its devices are listed in the table below, all with a gate length of 0.45 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 30 30
+
+   * - Stage
+     - Devices
+     - Width
+     - Function
+   * - GATE inverter
+     - MN0, MP0
+     - 2.96 um and 5.92 um
+     - gate_n = !GATE
+   * - D inverter
+     - MN1, MP1
+     - 0.74 um and 1.48 um
+     - d_n = !D
+   * - Transmission gate
+     - MN2 (gate GATE), MP2 (gate gate_n)
+     - 0.74 um and 1.48 um
+     - store = d_n while GATE is high
+   * - Output inverter
+     - MN3, MP3
+     - 0.74 um and 1.48 um
+     - Q = !store
+
+The store holds its value on its own capacitance while GATE is low. Its internal nets are d_n, gate_n
+and store, so the defect set holds 8 + 3 + 15 = 26 defects. The GATE inverter is four times wider than
+the other stages, so it wins every fight on gate_n, and a net bridged to gate_n follows !GATE.
+
+Each defect was worked out by hand before the harness ran, from the circuit and the test sequence. The
+results are in tests/cases/study/tiny_latch.toml, and the reasoning is given in the table below. Times
+are those of the test sequence of section 2. A transistor that passes a level through a 10 MOhm open
+carries at most 0.33 uA, which moves a node of 5 to 12 fF by less than 0.07 V/ns. A lone NMOS passes a
+1 as about 2.2 V, VDD less its threshold with body effect, and a lone PMOS passes a 0 as about 1.2 V.
+Both lie on the right side of the output inverter's switching point near 1.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 58 14
+
+   * - Defect
+     - Reasoning
+     - Detected
+   * - open:nmos:GATE:VSS:gate_n
+     - gate_n falls slowly while GATE is high, so only MN2 of the transmission gate conducts. It writes
+       0 fully and 1 as about 2.2 V, and Q is right. MP0 raises gate_n promptly when GATE falls.
+     - no
+   * - open:pmos:GATE:VDD:gate_n
+     - gate_n rises slowly after GATE falls, so MP2 stays on into the hold phase. With 1 held, D falls
+       at 30.3 ns, d_n rises and MP2 charges the store, so Q is 0 against 1 until about 40 ns.
+     - yes
+   * - open:nmos:D:VSS:d_n
+     - At 22 ns d_n and the store must fall through 10 MOhm and stay near 3 V, so Q is 0 against 1
+       from 22 ns to 42 ns.
+     - yes
+   * - open:pmos:D:VDD:d_n
+     - At 42 ns d_n and the store must rise through 10 MOhm and stay below 0.5 V, so Q is 1 against 0
+       from 42 ns to the end.
+     - yes
+   * - open:nmos:GATE:d_n:store
+     - MP2 alone writes 0 as about 1.2 V and 1 fully. Q is right in every phase.
+     - no
+   * - open:pmos:gate_n:d_n:store
+     - MN2 alone writes 1 as about 2.2 V and 0 fully. Q is right in every phase.
+     - no
+   * - open:nmos:store:VSS:Q
+     - Q, with its 10 fF, falls through 10 MOhm after 42 ns and is still above 2.8 V at 60 ns.
+     - yes
+   * - open:pmos:store:VDD:Q
+     - Q rises through 10 MOhm after 22 ns and stays low until 42 ns.
+     - yes
+   * - bridge:d_n:gate_n
+     - The GATE inverter wins, so the joined net is !GATE. While GATE is high the store is written 0
+       and Q is 1 against 0 from 0 to 22 ns.
+     - yes
+   * - bridge:d_n:store
+     - The transmission gate is bypassed and Q follows D in the hold phase, 1 against 0 from 10.3 ns to
+       19.7 ns.
+     - yes
+   * - bridge:gate_n:store
+     - The store follows !GATE, so Q equals GATE and is 1 against 0 from 0 to 10 ns.
+     - yes
+   * - bridge:d_n:Q
+     - The output inverter sees its own output. With D at 0 the D inverter's PMOS holds the joined net
+       near 2.4 V, so Q is 1 against 0 from 0 to 10 ns.
+     - yes
+   * - bridge:d_n:D
+     - d_n follows D, the store is written D instead of !D and Q is !D, 1 against 0 from 0 to 10 ns.
+     - yes
+   * - bridge:d_n:GATE
+     - d_n is 1 whenever GATE is high, so the store is always written 1 and Q is 0 against 1 from 22 ns
+       to 30 ns and on through the hold phase.
+     - yes
+   * - bridge:d_n:VDD
+     - The store is always written 1 and Q is 0 against 1 from 22 ns to 42 ns.
+     - yes
+   * - bridge:d_n:VSS
+     - The store is always written 0 and Q is 1 against 0 from 0 to 22 ns.
+     - yes
+   * - bridge:gate_n:Q
+     - The GATE inverter drives Q to !GATE, 1 against 0 from 10 ns to 20 ns.
+     - yes
+   * - bridge:gate_n:D
+     - MP2's gate follows D. With 1 held and D at 0 from 30.3 ns, MP2 conducts, the store rises and Q
+       is 0 against 1 until about 40 ns.
+     - yes
+   * - bridge:gate_n:GATE
+     - MP2's gate follows GATE, so MP2 conducts while GATE is low. With 1 held and D at 0 from 30.3 ns,
+       the store rises and Q is 0 against 1 until about 40 ns.
+     - yes
+   * - bridge:gate_n:VDD
+     - MP2 never conducts, and MN2 alone writes 1 as about 2.2 V and 0 fully. Q is right in every
+       phase.
+     - no
+   * - bridge:gate_n:VSS
+     - MP2 always conducts, so the latch is transparent while GATE is low. With 1 held and D at 0 from
+       30.3 ns, the store rises and Q is 0 against 1 until about 40 ns. This is the GATE complement
+       bridge of shade33 design review of the plan, finding 3.
+     - yes
+   * - bridge:store:Q
+     - The output inverter's input is tied to its output. With D at 0 the D inverter pulls the joined
+       net through the transmission gate to about 2.2 V, so Q is 1 against 0 from 0 to 10 ns.
+     - yes
+   * - bridge:store:D
+     - The store follows D, so Q is !D, 1 against 0 from 0 to 10 ns.
+     - yes
+   * - bridge:store:GATE
+     - The store follows GATE, so Q is !GATE, 1 against 0 from 10 ns to 20 ns.
+     - yes
+   * - bridge:store:VDD
+     - Q stays 0, against 1 from 22 ns to 42 ns.
+     - yes
+   * - bridge:store:VSS
+     - Q stays 1, against 0 from 0 to 22 ns.
+     - yes
+
+By hand, 22 of the 26 defects are detected and DC is 84.62%. The four escapes are the opens of MN0,
+MN2 and MP2 and the bridge from gate_n to VDD, all of which leave one device of the transmission gate
+working.
