@@ -20,7 +20,7 @@ BLOCK         := build/block
 FLOW_WORK     := $(BLOCK)/flow
 FLOW_OUT      := $(FLOW_WORK)/results/shade33/island_ctrl/base
 
-.PHONY: all gds lef extract lib verilog views-update lef-update platform block test check clean
+.PHONY: all gds lef extract lib verilog views-update lef-update platform block test study-tiny check clean
 
 all: lef lib verilog
 
@@ -89,6 +89,9 @@ block: platform lib
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q
+
+study-tiny: $(VENV)
+	$(PYTHON) -m pytest -q tests/test_study_tiny.py
 
 # The unit tests run in a second make so that -j cannot start them before
 # the views are written.

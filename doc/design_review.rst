@@ -51,8 +51,9 @@ against the budgets.
      - high
      - Each stored value is held with D at the opposite level for the whole hold phase, so a latch
        that stays transparent is wrong for about 9 ns.
-     - study:tiny_netlist, whose GATE complement to VSS bridge must be detected, and
-       study:detection_rule at 4.9 ns and 5.1 ns.
+     - tests/test_study_tiny.py, where the tiny latch's bridge:gate_n:VSS is detected, and the
+       detection rule tests of tests/test_study.py at 4.9 ns and 5.1 ns. The harness run of
+       doc/study.rst, section 5, found Q wrong for 9.56 ns with this bridge.
    * - 4
      - dc_dlat >= 85 unreachable at 3.3 V (R2, R3)
      - 13 of the 47 defects of a stand-in plain latch escape any test. They include the four keeper
@@ -62,8 +63,9 @@ against the budgets.
      - The DC rows are stretch rows that are printed and gate nothing. The deliberate test bug that drops
        the internal-to-external bridges is caught by exact figures, the defect count of the plain
        latch (47, or 22 with the bug) and the hand-checked tiny netlist.
-     - shade33:spec:defects_dlat, and study:fault_drop_external_bridges for the [[fault]] against
-       spec:defects_dlat and the command fault against study:tiny_netlist. The stretch row dc_dlat
+     - The command fault drop_external_bridges_tiny of signoff/shade33.toml, which makes
+       tests/test_study_tiny.py fail. shade33:spec:defects_dlat and
+       study:fault_drop_external_bridges stand for the [[fault]] against spec:defects_dlat. The stretch row dc_dlat
        is printed.
    * - 5
      - NWell encloses the ntap by only 0.47 um (R1, R2, R3)

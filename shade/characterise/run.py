@@ -29,6 +29,7 @@ class Task:
     folder: Path
     deck:   str
     meta:   dict = field(default_factory=dict)
+    files:  dict = field(default_factory=dict)     # more inputs, by file name
 
 
 def ngspice():
@@ -46,6 +47,8 @@ def prepare(task):
     kit_init = (kit_root() / SPICEINIT).read_text()
     (folder / ".spiceinit").write_text("set num_threads=1\n" + kit_init)
     (folder / "deck.sp").write_text(task.deck)
+    for name, text in task.files.items():
+        (folder / name).write_text(text)
 
 
 def run(task, program):

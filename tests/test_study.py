@@ -1,0 +1,369 @@
+# ----------------------------------------------------------------------------
+# test_study.py : netlists, defects, production test and coverage
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shade.characterise import deck
+from shade.characterise.measure import MeasureError
+from shade.characterise.run import RunError
+from shade.study import production, runner
+from shade.study.defects import defect_set, expected_count, external_bridges, inject, opens
+from shade.study.figures import FigureError, defect_coverage
+from shade.study.netlist import NetlistError, parse, read
+
+CASES  = Path(__file__).resolve().parent / "cases"
+TINY   = CASES / "study" / "tiny_latch.cdl"
+PLAIN  = CASES / "latch" / "shade33_dlat_1.spice"
+CORNER = deck.Corner("tt", "tt", 3.3, 25, "shade33_tt_3p30V_25C")
+VDD    = 3.3
+
+
+def subckt(*lines, ports="Q D GATE VDD VSS"):
+    return "\n".join([f".subckt cell {ports}", *lines, ".ends cell", ""])
+
+
+# ---------------------------------------------------------------- reading
+
+def test_tiny_latch_is_read():
+    netlist = read(TINY)
+    assert netlist.name == "tiny_latch"
+    assert netlist.ports == ["Q", "D", "GATE", "VDD", "VSS"]
+    assert len(netlist.devices) == 8
+    assert sorted(netlist.internal) == ["d_n", "gate_n", "store"]
+
+
+def test_plain_latch_netlist_is_read_with_its_capacitors():
+    text = PLAIN.read_text().replace(".ends", "Cw0 D GATE 7.23e-17\nCw1 store store_n 1.02883e-15\n.ends")
+    netlist = parse(text, "plain")
+    assert len(netlist.devices) == 12
+    assert len(netlist.passives) == 2
+    assert sorted(netlist.internal) == ["gate_n", "stack_n", "stack_p", "store", "store_n"]
+
+
+def test_continuation_lines_are_joined():
+    netlist = parse(subckt("X0 Q D VSS VSS sg13_hv_nmos", "+ w=0.74u l=0.45u"))
+    assert netlist.lines[1] == "X0 Q D VSS VSS sg13_hv_nmos w=0.74u l=0.45u"
+
+
+@pytest.mark.parametrize("text, message", [
+    (subckt("X0 Q D VSS sg13_hv_nmos"), "cannot read device"),
+    (subckt("X0 Q D VSS VSS sg13_lv_nmos w=1u"), "neither sg13_hv_nmos"),
+    (subckt("X0 Q D VSS VSS sg13_hv_nmos w0.74u"), "cannot read parameter"),
+    (subckt("X0 Q D VSS VSS sg13_hv_nmos", "L1 Q D 1n"), "cannot read 'L1"),
+    (subckt("X0 Q D VSS VSS sg13_hv_nmos", "C1 Q D"), "cannot read 'C1"),
+    (subckt("X0 Q D VSS VSS sg13_hv_nmos", "x0 Q D VDD VDD sg13_hv_pmos"), "used twice"),
+    (subckt("C1 Q D 1f"), "no transistors"),
+    ("X0 Q D VSS VSS sg13_hv_nmos\n" + subckt("X1 Q D VSS VSS sg13_hv_nmos"), "outside the subcircuit"),
+    (".subckt cell Q D\nX0 Q D VSS VSS sg13_hv_nmos\n", "no .ends"),
+    (subckt("X0 Q D VSS VSS sg13_hv_nmos") + subckt("X1 Q D VSS VSS sg13_hv_nmos"), "a second .subckt"),
+    ("+ w=1u\n" + subckt("X0 Q D VSS VSS sg13_hv_nmos"), "continuation"),
+    ("* nothing\n", "no .subckt"),
+    (subckt("X0 Q D VSS VSS sg13_hv_nmos", ports="Q D Q VDD VSS"), "named twice"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(NetlistError, match=message):
+        parse(text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        read(tmp_path / "absent.spice")
+
+
+# ---------------------------------------------------------------- source rule
+
+INVERTER = "X1 Q A VSS VSS sg13_hv_nmos"
+
+
+def test_source_is_the_terminal_nearer_the_rail_in_either_order():
+    written = parse(subckt(INVERTER, "X2 A GATE n1 VSS sg13_hv_nmos", "X3 n1 D VSS VSS sg13_hv_nmos"))
+    swapped = parse(subckt(INVERTER, "X2 n1 GATE A VSS sg13_hv_nmos", "X3 VSS D n1 VSS sg13_hv_nmos"))
+    assert {defect.name for defect in opens(written)} == {defect.name for defect in opens(swapped)}
+    assert "open:nmos:GATE:n1:A" in {defect.name for defect in opens(swapped)}
+    assert "open:nmos:D:VSS:n1" in {defect.name for defect in opens(swapped)}
+
+
+def test_tie_is_broken_by_the_written_source_without_a_schematic():
+    forward = opens(parse(subckt("X0 D GATE Q VSS sg13_hv_nmos")))
+    backward = opens(parse(subckt("X0 Q GATE D VSS sg13_hv_nmos")))
+    assert [defect.name for defect in forward] == ["open:nmos:GATE:Q:D"]
+    assert [defect.name for defect in backward] == ["open:nmos:GATE:D:Q"]
+
+
+def test_tie_is_broken_by_the_schematic():
+    schematic = parse(subckt("MN0 D GATE Q VSS sg13_hv_nmos"))
+    extracted = parse(subckt("X0 Q GATE D VSS sg13_hv_nmos"))
+    [defect] = opens(extracted, schematic)
+    assert defect.name == "open:nmos:GATE:Q:D"
+    assert defect.terminal == "drain"
+
+
+def test_tie_without_its_device_in_the_schematic_fails():
+    schematic = parse(subckt("MN0 D D Q VSS sg13_hv_nmos"))
+    with pytest.raises(NetlistError, match="ties and the schematic gives 0 sources"):
+        opens(parse(subckt("X0 Q GATE D VSS sg13_hv_nmos")), schematic)
+
+
+def test_extracted_plain_latch_gives_the_schematic_defect_names():
+    schematic = read(Path(__file__).resolve().parent.parent / "cells" / "shade33_dlat_1.cdl")
+    extracted = parse(PLAIN.read_text().replace("X2 D GATE store", "X2 store GATE D"), "extracted")
+    assert [d.name for d in defect_set(extracted, schematic)] == [d.name for d in defect_set(schematic)]
+
+
+# ---------------------------------------------------------------- defect set
+
+def test_defect_counts_follow_the_plan():
+    tiny, plain = read(TINY), read(PLAIN)
+    assert len(defect_set(tiny)) == expected_count(tiny) == 26
+    assert len(defect_set(plain)) == expected_count(plain) == 47
+
+
+def test_defects_are_grouped_and_named_once():
+    defects = defect_set(read(TINY))
+    kinds = [defect.kind for defect in defects]
+    assert kinds == ["open"] * 8 + ["bridge"] * 18
+    assert len({defect.name for defect in defects}) == 26
+    assert [defect.name for defect in external_bridges(read(TINY))][:5] == [
+        "bridge:d_n:Q", "bridge:d_n:D", "bridge:d_n:GATE", "bridge:d_n:VDD", "bridge:d_n:VSS"]
+
+
+def test_parallel_devices_are_numbered():
+    netlist = parse(subckt("X0 Q D VSS VSS sg13_hv_nmos", "X1 Q D VSS VSS sg13_hv_nmos"))
+    assert [defect.name for defect in opens(netlist)] == ["open:nmos:D:VSS:Q", "open:nmos:D:VSS:Q:2"]
+
+
+# ---------------------------------------------------------------- injection
+
+def test_open_moves_the_source_onto_a_resistor():
+    netlist = parse(subckt("X0 VSS GATE stack VSS sg13_hv_nmos", "X1 stack D Q VSS sg13_hv_nmos"))
+    defect = next(defect for defect in opens(netlist) if defect.device == "X0")
+    assert defect.name == "open:nmos:GATE:VSS:stack"
+    injected = parse(inject(netlist, defect))
+    assert injected.device("X0").drain == "defect_open"
+    assert [(passive.name, passive.nodes) for passive in injected.passives] == [("Rdefect", ("VSS", "defect_open"))]
+    assert "Rdefect VSS defect_open 1e+07" in injected.lines
+
+
+def test_bridge_adds_one_ohm_before_ends():
+    netlist = read(TINY)
+    defect = next(defect for defect in defect_set(netlist) if defect.name == "bridge:gate_n:VSS")
+    lines = inject(netlist, defect).splitlines()
+    assert lines[-2:] == ["Rdefect gate_n VSS 1", ".ENDS"]
+
+
+def test_schematic_devices_become_subcircuit_calls():
+    text = inject(read(TINY))
+    assert "XMN0 gate_n GATE VSS VSS sg13_hv_nmos" in text
+    assert not any(line.startswith("MN") for line in text.splitlines())
+
+
+def test_injection_into_a_netlist_that_uses_the_defect_names_fails():
+    netlist = parse(subckt("X0 Q D defect_open VSS sg13_hv_nmos"))
+    with pytest.raises(NetlistError, match="already used"):
+        inject(netlist, defect_set(netlist)[0])
+
+
+# ---------------------------------------------------------------- sequence
+
+def test_ideal_latch_follows_the_sequence():
+    sequence = production.Sequence()
+    times, levels = zip(*sequence.ideal())
+    assert times == pytest.approx((0.0, 22.05, 42.05))
+    assert levels == (0, 1, 0)
+    assert sequence.gate == [(10.0, 0), (20.0, 1), (30.0, 0), (40.0, 1), (50.0, 0)]
+    assert sequence.data[:3] == [(10.3, 1), (19.7, 0), (22.0, 1)]
+    assert sequence.pwl(sequence.gate, VDD).startswith("0.0n 3.3 10.0n 3.3 10.1n 0 ")
+
+
+def test_each_value_is_held_against_the_opposite_d_for_the_whole_hold():
+    sequence = production.Sequence()
+    for cycle, value in enumerate(production.WRITTEN):
+        away = cycle * 20 + 10 + production.AWAY_NS
+        back = cycle * 20 + 20 - production.RETURN_NS
+        assert (away, 1 - value) in sequence.data
+        assert (back, value) in sequence.data
+        assert back - away > 9
+
+
+def test_bench_names_the_latch_ports_and_rail_resistors():
+    text = production.bench_deck(read(TINY), Path("/tmp/latch.spice"), CORNER)
+    assert "xdut q d gate vdd vss tiny_latch" in text
+    assert "rsupply supply vdd 10" in text and "rground vss 0 10" in text
+    assert "tran 0.01n 60n 0 0.05n" in text
+
+
+def test_netlist_without_latch_ports_fails():
+    with pytest.raises(production.ProductionError, match="a latch has"):
+        production.bench_deck(parse(subckt(INVERTER, ports="Q A VDD VSS")), Path("x"), CORNER)
+
+
+# ---------------------------------------------------------------- verdict
+
+def write_q(folder, stretches, stop=60.0, heading="time v(q)", step=0.01):
+    """q.txt of the ideal latch with Q inverted over the given stretches."""
+    sequence = production.Sequence()
+    time = np.arange(0.0, stop + step / 2, step)
+    ideal = np.zeros_like(time)
+    for start, level in sequence.ideal():
+        ideal[time >= start] = level
+    for start, end in stretches:
+        inside = (time >= start) & (time < end)
+        ideal[inside] = 1 - ideal[inside]
+    rows = [heading] + [f"{t * 1e-9:.12e} {level * VDD:.6e}" for t, level in zip(time, ideal)]
+    Path(folder, "q.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("wrong_ns, found", [(4.9, False), (5.1, True)])
+def test_detection_rule_at_a_quarter_period(tmp_path, wrong_ns, found):
+    write_q(tmp_path, [(12.0, 12.0 + wrong_ns)])
+    verdict = production.verdict(tmp_path, VDD)
+    assert verdict.longest_ns == pytest.approx(wrong_ns, abs=0.02)
+    assert verdict.detected is found
+
+
+def test_detection_rule_in_isolation():
+    assert not production.detected(4.9)
+    assert not production.detected(5.0)
+    assert production.detected(5.1)
+
+
+@pytest.mark.parametrize("stretches", [[(2.0, 5.0), (30.0, 36.0)], [(2.0, 8.0), (30.0, 33.0)]])
+def test_longest_wrong_stretch_is_picked_in_either_order(tmp_path, stretches):
+    write_q(tmp_path, stretches)
+    verdict = production.verdict(tmp_path, VDD)
+    longest = max(stretches, key=lambda stretch: stretch[1] - stretch[0])
+    assert verdict.longest_ns == pytest.approx(6.0, abs=0.02)
+    assert verdict.from_ns == pytest.approx(longest[0], abs=0.02)
+
+
+@pytest.mark.parametrize("intervals", [[(1.0, 4.0), (10.0, 16.0)], [(10.0, 16.0), (1.0, 4.0)]])
+def test_longest_interval_in_either_order(intervals):
+    assert production.longest(intervals) == (6.0, 10.0)
+
+
+def test_wrong_intervals_join_at_a_common_edge():
+    actual = [(0.0, 1)]
+    ideal = [(0.0, 0), (3.0, 0), (5.0, 1)]
+    assert production.wrong_intervals(actual, ideal, 10.0) == [(0.0, 5.0)]
+
+
+def test_missing_measure_fails(tmp_path):
+    write_q(tmp_path, [], heading="time v(d)")
+    with pytest.raises(MeasureError, match="columns"):
+        production.verdict(tmp_path, VDD)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError, match="was not written"):
+        production.verdict(tmp_path, VDD)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    write_q(tmp_path, [])
+    path = tmp_path / "q.txt"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="q.txt:201"):
+        production.verdict(tmp_path, VDD)
+
+
+def test_waveform_that_stops_early_fails(tmp_path):
+    write_q(tmp_path, [], stop=30.0)
+    with pytest.raises(MeasureError, match="not 0 to 60"):
+        production.verdict(tmp_path, VDD)
+
+
+# ---------------------------------------------------------------- coverage
+
+def test_coverage_with_equal_weights():
+    detections = {f"defect{number}": number < 22 for number in range(26)}
+    assert defect_coverage(detections) == pytest.approx(22 / 26, abs=1e-12)
+
+
+def test_coverage_with_stated_weights():
+    assert defect_coverage({"a": True, "b": False}, {"a": 0.25, "b": 0.75}) == pytest.approx(0.25)
+    assert defect_coverage({"a": False, "b": True}, {"a": 0.25, "b": 0.75}) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("detections, weights, message", [
+    ({}, None, "no defects"),
+    ({"a": True, "b": False}, {"a": 0.5, "b": 0.6}, "sum to"),
+    ({"a": True, "b": False}, {"a": 1.0, "b": 0.0}, "in \\(0, 1\\]"),
+    ({"a": True}, {"b": 1.0}, "different defects"),
+])
+def test_bad_coverage_input_fails(detections, weights, message):
+    with pytest.raises(FigureError, match=message):
+        defect_coverage(detections, weights)
+
+
+# ---------------------------------------------------------------- runner
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RunError, match="ngspice is not on the PATH"):
+        runner.production_test(TINY, CORNER, tmp_path / "work", 1, only=["bridge:gate_n:VSS"])
+
+
+def test_netlist_that_ngspice_rejects_fails(tmp_path):
+    broken = tmp_path / "broken.cdl"
+    broken.write_text(TINY.read_text().replace("MN3 Q store VSS VSS sg13_hv_nmos w=0.74u",
+                                               "MN3 Q store VSS VSS sg13_hv_nmos w=wide"))
+    with pytest.raises(RunError, match="ngspice"):
+        runner.production_test(broken, CORNER, tmp_path / "work", 2, only=["bridge:gate_n:VSS"])
+
+
+def test_flow_through_cell_stops_the_run(tmp_path):
+    inverting = tmp_path / "inverting.cdl"
+    inverting.write_text(TINY.read_text().replace("Q store VSS", "Q d_n VSS").replace("Q store VDD", "Q d_n VDD"))
+    with pytest.raises(runner.StudyError, match="defect-free tiny_latch fails the test"):
+        runner.production_test(inverting, CORNER, tmp_path / "work", 2, only=["bridge:gate_n:VSS"])
+
+
+def test_unknown_defect_name_fails(tmp_path):
+    with pytest.raises(runner.StudyError, match="no defect named"):
+        runner.production_test(TINY, CORNER, tmp_path / "work", 1, only=["bridge:gate_n:VPP"])
+
+
+def outcome():
+    verdicts = [production.Verdict(0.2, 42.05, False), production.Verdict(9.563, 30.588, True)]
+    rows = [runner.Row("open:nmos:GATE:VSS:gate_n", verdicts[0]), runner.Row("bridge:gate_n:VSS", verdicts[1])]
+    return runner.Outcome("tiny_latch", "tt", production.Verdict(0.207, 22.05, False), rows, 1.5)
+
+
+def test_table_and_summary_are_written(tmp_path):
+    runner.write_table(tmp_path / "defects.csv", outcome())
+    runner.write_summary(tmp_path / "summary.toml", outcome(), "python -m shade.study test x", "x.cdl")
+    assert (tmp_path / "defects.csv").read_text().splitlines()[1:] == [
+        "defect,detected,longest_wrong_ns,wrong_from_ns",
+        "open:nmos:GATE:VSS:gate_n,0,0.200,42.050",
+        "bridge:gate_n:VSS,1,9.563,30.588",
+    ]
+    summary = tomllib.loads((tmp_path / "summary.toml").read_text())
+    assert summary["defect_count"] == 2 and summary["detected"] == 1
+    assert summary["dc_pct"] == pytest.approx(50.0)
+    assert summary["seed"] == production.SEED and summary["corner"] == "tt"
+    assert summary["commit"]
+
+
+def test_command_lists_the_defects():
+    listed = subprocess.run([sys.executable, "-m", "shade.study", "list", str(TINY)],
+                            capture_output=True, text=True, check=True)
+    assert len(listed.stdout.split()) == 26
+
+
+def test_command_on_a_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "garbled.cdl"
+    garbled.write_text(TINY.read_text().replace("MN1 d_n D VSS VSS", "MN1 d_n D VSS"))
+    finished = subprocess.run([sys.executable, "-m", "shade.study", "test", str(garbled), "--out", str(tmp_path)],
+                              capture_output=True, text=True)
+    assert finished.returncode == 1
+    assert "neither sg13_hv_nmos" in finished.stderr
+    assert not (tmp_path / "defects.csv").exists()

@@ -23,6 +23,8 @@ The commands run from the repository root. They are listed in the table below.
 | `make verilog`      | Writes build/verilog/shade33.v from the typical Liberty.                                 |
 | `make views-update` | Copies the built LEF, Liberty and Verilog to lef/, lib/ and verilog/, the committed views. |
 | `make block`        | Builds the routed block island_ctrl through OpenROAD-flow-scripts on the project's platform into build/block/6_final.odb and 6_final.gds. |
+| `make study-tiny`   | Runs the production test of every defect of the hand-worked tiny latch and compares it with the hand results. |
+| `python -m shade.study test NETLIST` | Runs the production test of every defect of a latch netlist and writes its defect table and summary into build/study. |
 
 The venv is made with the machine's python3 and is rebuilt only when pyproject.toml changes. `make test`
 runs the unit tests alone. Some of them read build/extracted, lib/ and verilog/, so they follow `make`.
@@ -31,7 +33,9 @@ ngspice processes as the machine has cores, each with one thread; `make lib JOBS
 .ci/run, which installs every package it uses and then runs `make check`.
 
 doc/characterisation.rst describes the benches, the tables and the limits of the Liberty files.
-doc/block.rst describes the routed block, its platform and its results.
+doc/block.rst describes the routed block, its platform and its results. doc/study.rst describes the
+defect set, the production test and the defect coverage of the latches, and the hand-worked tiny latch
+that checks them.
 
 ## 3. Sign-off
 
@@ -63,7 +67,7 @@ The folders of the repository are listed in the table below.
 | lef/, lib/, verilog/ | The committed views: the LEF, the Liberty file of each corner and the Verilog models. |
 | block/               | RTL, constraints, flow configuration and platform of the routed block.           |
 | signoff/             | shade33.toml, the copy of the locked limits, and pending.                        |
-| doc/                 | slice.rst, characterisation.rst, block.rst, design_review.rst, and later the datasheets and the study report. |
+| doc/                 | slice.rst, characterisation.rst, block.rst, study.rst, design_review.rst, and later the datasheets. |
 | tests/               | Unit tests, with their own inputs in cases/, files from elsewhere in fixtures/ and deliberate test bugs in faults/. |
 | build/               | Every generated view and report. It is never committed.                          |
 
