@@ -171,3 +171,70 @@ bench or characteriser must follow, and the pending rows keep it open until then
        are reported as a separate class, with the SEV given to that class stated in the summary.
      - review:defective_state, study:defects_dlattmr and study:defects_dlathiper. The defect benches
        must write and settle the state before each strike and keep the unstruck run beside it.
+
+
+3. Review of the study before its harness
+=========================================
+
+One reviewer looked for faults in the study of shade33 library architecture, section 7, on stand-in
+netlists of the planned latches, before the harness was built. The findings of shade33 design review
+of the plan, section 5, are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A strike run that starts at the stored value hides a stuck redundant copy
+     - With a 10 MOhm open at one TMR copy's forward NMOS source, that copy stays at 0 and the voter
+       hides it. An operating point taken at D = 1 sets the copy to 1, so a 128 fC strike on another
+       copy does not upset Q, while the same strike after writing 0 and then 1 through GATE does.
+     - high
+     - Each strike run and its unstruck twin write the opposite value and then the stored value through
+       GATE before they settle.
+     - review:defective_state, and study:defects_dlattmr for the TMR latch's study.
+   * - T2
+     - The planned hand check of Q_strike cannot pass
+     - Node capacitance times the switching threshold gives 7 to 11 fC, while bisection gives 37 to
+       64 fC, because the restoring transistor supplies charge during the strike.
+     - medium
+     - The charge scale is checked on a node with no restoring driver, within 10%, and driven nodes
+       report the ratio. The plain latch's keeper sizing sets Q_strike and is stated.
+     - shade33:spec:strike_dlat and study:make_study, whose plain-latch run states Q_strike.
+   * - T3
+     - Study cost projected from the reference's defect counts
+     - The planned TMR latch has 48 FETs and 23 internal nets, so 416 defects and not 216.
+     - medium
+     - Costs come from the library's own netlists, and make study and make study-mc carry their own
+       budgets.
+     - doc/study.rst, section 6, which gives the defect counts from the library's netlists and the
+       measured CPU time of one test run. study:make_study stands for the budgets.
+   * - T4
+     - The PWL strike can vanish at a 1 us offset
+     - A 128 fC strike at 1.01 us written with seven significant digits injected 8.6 fC at a 1 ns
+       largest step and none at 5 ns.
+     - medium
+     - PWL times are written at full double precision, and every strike run measures its own charge
+       and fails outside 2%.
+     - study:strike_charge.
+   * - T5
+     - Literal HiPeR-style forms fail the strike rules
+     - A second loop closed through Q latched the wrong value on 12 of 96 Q strikes at tt, and two
+       independent keeper loops left a store flipped in 30 of 104 runs.
+     - high
+     - Two loops that restore each other, each written through its own transmission gate and GATE
+       inverter, with one node of each feeding the C-element.
+     - shade33:spec:sev_dlathiper at tt, ss and ff, and the HiPeR-style latch's drawn-cell rows.
+   * - T6
+     - The study's cost is set by the strike pulse
+     - A 200-point PWL strike forces about 200 fine steps, so a 20 ns window was no cheaper than 100 ns.
+     - medium
+     - Fewer PWL breakpoints at the same charge, kept only where the verdicts equal the fine pulse's on
+       a stated sample, and the mismatch repeat as batch tasks.
+     - study:make_study.

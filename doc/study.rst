@@ -262,3 +262,213 @@ Both lie on the right side of the output inverter's switching point near 1.6 V.
 By hand, 22 of the 26 defects are detected and DC is 84.62%. The four escapes are the opens of MN0,
 MN2 and MP2 and the bridge from gate_n to VDD, all of which leave one device of the transmission gate
 working.
+
+
+5. Harness against the hand results
+===================================
+
+The harness reproduces the hand results of the tiny latch for every defect. The table below gives the
+hand result beside the harness's, from the run ``python -m shade.study test
+tests/cases/study/tiny_latch.cdl --out /tmp/study/tiny --jobs 4`` at commit 0efeb40 at tt. The longest
+wrong stretch of each detected defect begins where section 4 places it, with two differences. For
+bridge:d_n:D it runs on to 22.05 ns, because the wrong value stays stored through the hold phase. For
+bridge:store:Q a later stretch of 19.95 ns from 22.1 ns is longer than the one from 0 to 10 ns, because
+Q rests near 1.5 V in the hold phase, with the output inverter tied to its own input, and reads as 0.
+The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 18 18
+
+   * - Defect
+     - By hand
+     - By the harness
+     - Longest wrong (ns)
+     - From (ns)
+   * - open:nmos:GATE:VSS:gate_n
+     - no
+     - no
+     - 0.26
+     - 42.05
+   * - open:pmos:GATE:VDD:gate_n
+     - yes
+     - yes
+     - 9.57
+     - 30.59
+   * - open:nmos:D:VSS:d_n
+     - yes
+     - yes
+     - 20.00
+     - 22.05
+   * - open:pmos:D:VDD:d_n
+     - yes
+     - yes
+     - 17.95
+     - 42.05
+   * - open:nmos:GATE:d_n:store
+     - no
+     - no
+     - 1.03
+     - 22.05
+   * - open:pmos:gate_n:d_n:store
+     - no
+     - no
+     - 0.28
+     - 42.05
+   * - open:nmos:store:VSS:Q
+     - yes
+     - yes
+     - 17.95
+     - 42.05
+   * - open:pmos:store:VDD:Q
+     - yes
+     - yes
+     - 20.00
+     - 22.05
+   * - bridge:d_n:gate_n
+     - yes
+     - yes
+     - 22.05
+     - 0.00
+   * - bridge:d_n:store
+     - yes
+     - yes
+     - 9.41
+     - 10.50
+   * - bridge:gate_n:store
+     - yes
+     - yes
+     - 10.17
+     - 0.00
+   * - bridge:d_n:Q
+     - yes
+     - yes
+     - 10.35
+     - 0.00
+   * - bridge:d_n:D
+     - yes
+     - yes
+     - 22.05
+     - 0.00
+   * - bridge:d_n:GATE
+     - yes
+     - yes
+     - 20.00
+     - 22.05
+   * - bridge:d_n:VDD
+     - yes
+     - yes
+     - 20.00
+     - 22.05
+   * - bridge:d_n:VSS
+     - yes
+     - yes
+     - 22.05
+     - 0.00
+   * - bridge:gate_n:Q
+     - yes
+     - yes
+     - 9.96
+     - 10.12
+   * - bridge:gate_n:D
+     - yes
+     - yes
+     - 9.62
+     - 30.59
+   * - bridge:gate_n:GATE
+     - yes
+     - yes
+     - 9.57
+     - 30.59
+   * - bridge:gate_n:VDD
+     - no
+     - no
+     - 0.26
+     - 42.05
+   * - bridge:gate_n:VSS
+     - yes
+     - yes
+     - 9.56
+     - 30.59
+   * - bridge:store:Q
+     - yes
+     - yes
+     - 19.95
+     - 22.10
+   * - bridge:store:D
+     - yes
+     - yes
+     - 10.43
+     - 0.00
+   * - bridge:store:GATE
+     - yes
+     - yes
+     - 9.98
+     - 10.14
+   * - bridge:store:VDD
+     - yes
+     - yes
+     - 20.00
+     - 22.05
+   * - bridge:store:VSS
+     - yes
+     - yes
+     - 22.05
+     - 0.00
+
+Both give 26 defects, 22 detected and DC 84.62%. tests/test_study_tiny.py runs the harness on the tiny
+latch in ``make check`` and compares the count, each detection and DC with tests/cases/study/tiny_latch.toml.
+The deliberate test bug tests/faults/drop_external_bridges.patch removes the 15 bridges to the ports,
+and the fault drop_external_bridges_tiny of signoff/shade33.toml requires that test to fail under it.
+
+
+6. Plain latch and cost
+=======================
+
+The run ``python -m shade.study test build/extracted/shade33_dlat_1.spice --schematic
+cells/shade33_dlat_1.cdl --out /tmp/study/dlat --jobs 4`` at commit 0efeb40 tested the extracted plain
+latch at tt. It found the 47 defects of the plan and detected 31 of them, a DC of 65.96% against the
+stretch bar of 85%. The 16 escapes are the source opens of the two transmission-gate devices and of the
+four keeper devices, the bridges from stack_p to gate_n, to stack_n and to every port, the bridges from
+stack_n to GATE and to VSS, and the bridge from store to Q, two nets that carry the same level. Each
+escape was wrong for at most 1.26 ns. The plain latch's committed defect table and its sign-off row come
+with its own study.
+
+One ngspice run of the test took 1.39 s of CPU for the tiny latch and 1.66 s for the extracted plain
+latch, each alone on this machine. The whole runs took 29.1 CPU s for the tiny latch's 27 runs and
+59.8 CPU s for the plain latch's 48. The defect counts of the planned latches follow from their net
+counts in shade33 library architecture, sections 1 and 7.1, and are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 25
+
+   * - Latch
+     - FETs
+     - Internal nets
+     - Defects
+   * - shade33_dlat_1, extracted netlist
+     - 12
+     - 5
+     - 47
+   * - TMR latch, a GATE inverter per copy
+     - 48
+     - 23
+     - 416
+   * - HiPeR-style stand-in of the plan
+     - 20
+     - 8
+     - 88
+   * - HiPeR-style stand-in with two-finger transmission gates
+     - 24
+     - 8
+     - 92
+
+
+7. Limits of this part
+======================
+
+The test runs at tt only, with the fixed sequence of section 2, and Q drives a fixed 10 fF. A level
+between the rails counts by its side of VDD/2, so a defect that holds Q near 1.65 V is judged by a
+margin of millivolts. The test never disturbs a held store, so defects that change only the keeper,
+such as its four source opens, escape it.
