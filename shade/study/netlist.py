@@ -201,10 +201,6 @@ def source_terminal(netlist, device, distances, schematic=None):
 
 
 def sources(netlist, schematic=None):
-    """The source net of every device by the study's source rule."""
+    """The terminal of every device that the source rule takes as its source."""
     distances = {kind: rail_distances(netlist, kind) for kind in RAILS}
-    found = {}
-    for device in netlist.devices:
-        terminal = source_terminal(netlist, device, distances, schematic)
-        found[device.name] = terminal
-    return found
+    return {device.name: source_terminal(netlist, device, distances, schematic) for device in netlist.devices}

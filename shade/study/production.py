@@ -40,8 +40,8 @@ class Sequence:
     """GATE and D of the test, as edges of (start in ns, new level)."""
     written:   tuple = WRITTEN
     period_ns: float = PERIOD_NS
-    gate:      list = field(default_factory=list)
-    data:      list = field(default_factory=list)
+    gate:      list = field(init=False, default_factory=list)
+    data:      list = field(init=False, default_factory=list)
 
     def __post_init__(self):
         half = self.period_ns / 2
