@@ -472,3 +472,89 @@ The test runs at tt only, with the fixed sequence of section 2, and Q drives a f
 between the rails counts by its side of VDD/2, so a defect that holds Q near 1.65 V is judged by a
 margin of millivolts. The test never disturbs a held store, so defects that change only the keeper,
 such as its four source opens, escape it.
+
+
+9. Strikes on the tiny latch by hand
+====================================
+
+The tiny latch is not hardened, so its struck nets are its three internal nets d_n, gate_n and store,
+and it has six faults. Its strike charge follows the plan's rule with the store as the storage node.
+It is twice the larger of the store's two critical charges, a positive strike with 0 stored on the
+store and a negative strike with 1 stored. The store has no driver in hold, so each critical charge is
+about its capacitance of some 6 fF times the 1.6 V that it must move to the output inverter's switching
+point, and the strike is about 20 fC. A strike's current peaks at 0.47 Q / 15 ps, about 0.63 mA, 9 ps
+after it starts. The results below were worked out by hand before the harness struck the tiny latch,
+and they are in tests/cases/study/tiny_latch.toml.
+
+The reasoning for each fault of the defect-free latch is given in the table below. Both stored values are
+struck, with D at the opposite level and GATE low, so the transmission gate is off and its gates sit at
+the rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 68 14
+
+   * - Fault
+     - Reasoning
+     - Upsets
+   * - store, positive
+     - With 0 stored the store is at 0 V and floats. Twice its critical charge lifts it well past the
+       switching point, and nothing pulls it back, so Q settles at 0.
+     - yes
+   * - store, negative
+     - With 1 stored the same holds toward VSS, and Q settles at 1.
+     - yes
+   * - gate_n, positive
+     - gate_n sits at VDD in hold. Pushing it higher turns MP2 further off.
+     - no
+   * - gate_n, negative
+     - MP0, 5.92 um wide with 3.3 V on its gate, holds gate_n against the 0.63 mA peak, so gate_n dips
+       by under 1 V for some 20 ps. MP2 then carries a few tens of uA, which moves under 1 fC, far below
+       the 10 fC the store needs.
+     - no
+   * - d_n, positive
+     - With 0 stored d_n is at VDD, and the junctions of MP1 and MP2 clamp it about one diode drop
+       above VDD. MP2 then has about 1 V between gate and source, near its threshold, for some 20 ps and
+       moves well under 1 fC into the store. With 1 stored the strike pushes d_n toward the store's own
+       level.
+     - no
+   * - d_n, negative
+     - The mirror case with MN2, clamped about one diode drop below VSS.
+     - no
+
+Each fault counts when either stored value is upset, so the store's two faults count and the defect-free
+SEV is 2 of 6, 33.33%. Counted per state it would be 2 of 12.
+
+The four defects that escape the test are worked out the same way. None of them loses its state in the
+unstruck run, since every one of them leaves the store on the right side of the switching point and the
+store floats in hold as it does in the defect-free latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 56 14
+
+   * - Escaped defect
+     - Reasoning
+     - SEV
+   * - open:nmos:GATE:VSS:gate_n
+     - In hold MP0 drives gate_n as in the defect-free latch, and the store holds 0 V or about 2.2 V.
+       Both store faults upset, and the others do not.
+     - 2 of 6
+   * - open:nmos:GATE:d_n:store
+     - A 0 is held near 1.2 V, so the positive store strike needs less charge than before and still
+       upsets. The d_n negative strike now meets an open in MN2's source and moves the store even less.
+     - 2 of 6
+   * - open:pmos:gate_n:d_n:store
+     - The mirror case, with a 1 held near 2.2 V.
+     - 2 of 6
+   * - bridge:gate_n:VDD
+     - gate_n is tied to VDD through 1 Ohm, so its strikes move it by millivolts. The store holds 0 V or
+       about 2.2 V, and both store faults upset.
+     - 2 of 6
+
+With equal weights PTVF is the mean SEV of the escaped defects, 33.33%. The product quality uses the
+Williams-Brown formula Q = Y^(1 - DC) with the Poisson cell yield Y = exp(-A D0). The tiny latch has no
+layout, so it takes the plain latch's footprint, 6.72 um by 4.62 um or 31.0464 um2. The kit states no
+defect density, so D0 is set to a pessimistic 1 per cm2. Q is then exp(-4.78e-8), and SEV_eff =
+Q SEV + (1 - Q) PTVF is 33.33% for any Q, because SEV and PTVF are equal. Every upset is already wrong
+2 ns after the strike, and no other fault moves Q across VDD/2, so no strike's two verdicts differ.

@@ -36,3 +36,28 @@ dc_pct        = 84.61538461538461
 "bridge:store:GATE"          = true
 "bridge:store:VDD"           = true
 "bridge:store:VSS"           = true
+
+# ---------------------------------------------------------------- strikes
+# Worked out by hand before the harness struck the tiny latch. The strike charge is
+# twice the larger critical charge of the store, found by the harness; by
+# hand that is about 2 x 6 fF x 1.6 V, near 20 fC. Reasoning in doc/study.rst,
+# section 9.
+
+[strike]
+struck_nets            = ["d_n", "gate_n", "store"]
+fault_count            = 6
+defect_free_sev_pct    = 33.333333333333336
+lost_unstruck          = 0
+escape_count           = 4
+ptvf_pct               = 33.333333333333336
+area_um2               = 31.0464
+defect_density_per_cm2 = 1.0
+sev_eff_pct            = 33.333333333333336
+differing_at_2ns       = 0
+
+[strike.upsetting_faults]
+"none"                       = ["store:positive", "store:negative"]
+"open:nmos:GATE:VSS:gate_n"  = ["store:positive", "store:negative"]
+"open:nmos:GATE:d_n:store"   = ["store:positive", "store:negative"]
+"open:pmos:gate_n:d_n:store" = ["store:positive", "store:negative"]
+"bridge:gate_n:VDD"          = ["store:positive", "store:negative"]
