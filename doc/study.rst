@@ -5,9 +5,8 @@ shade33 production defects and upsets
 This document describes the study of production defects in the shade33 latches and the harness that
 computes it. The figures follow the first reference document, The Impact of Production Defects on the
 Soft-Error Tolerance of Hardened Latches, sections 3 and 4, and the plan, shade33 library architecture,
-section 7. This part covers the defect set, the production test, the defect coverage DC and the
-hand-worked tiny latch that proves them. The strikes, SEV, PTVF and SEV_eff follow in the harness's
-second part.
+section 7. It covers the defect set, the production test and the defect coverage DC, then the strike
+bench and the figures SEV, PTVF and SEV_eff, each proved on a hand-worked tiny latch.
 
 
 1. Defect set
@@ -465,13 +464,82 @@ counts in shade33 library architecture, sections 1 and 7.1, and are given in the
      - 92
 
 
-7. Limits of this part
-======================
+7. Strike bench
+===============
 
-The test runs at tt only, with the fixed sequence of section 2, and Q drives a fixed 10 fF. A level
-between the rails counts by its side of VDD/2, so a defect that holds Q near 1.65 V is judged by a
-margin of millivolts. The test never disturbs a held store, so defects that change only the keeper,
-such as its four source opens, escape it.
+A transient fault is a struck net with a polarity. The struck nets are the latch's internal nets, and Q
+as well for a hardened latch (``--strike-q``), so a latch with n struck nets has 2n faults. A positive
+strike drives current into the net and a negative one draws it out. The current is the double
+exponential of the plan, rise 5 ps and fall 20 ps, whose integral is the strike charge. It is written
+as a PWL current source, so that every breakpoint forces a time step, and its times are written at full
+double precision. The PWL values are scaled so that their trapezoid integral equals the charge exactly.
+The strike enters the net through a 0 V sense source, and every strike run integrates the sense current
+over the run. A run whose injected charge is more than 2% from the strike charge fails.
+
+Each stored value is set up as the production test would set it. GATE is high for the first 10 ns of
+each 20 ns period, and D is written through it. The first period writes the opposite value from the
+operating point, the second writes the stored value 2 ns after GATE rises, and D turns to the opposite
+level 0.3 ns after GATE falls at 30 ns. The cell then holds for 1 us before any strike, which covers the
+140 ns time constant of a 10 MOhm open. Both stored values are struck with D at the opposite level.
+
+Every struck run is compared with an unstruck run of the same cell and stored value. Q is read 2 ns
+after the strike and at the end of the verdict window, and each reading is judged against the unstruck
+run's reading at the same time by its side of VDD/2. A strike upsets the cell when Q ends the window on
+the other side. Strikes whose 2 ns and settled verdicts differ are counted apart. A cell whose unstruck
+run ends with Q wrong loses its state unstruck. It forms its own class with SEV 1, since it cannot hold
+the value it was given.
+
+The bench has two methods, which section 11 compares. The literal method makes one ngspice process a
+strike, with the full write, the 1 us settle and a 1 us window after the strike at a largest time step
+of 1 ns, and one more process for the unstruck run of each stored value. The fast method makes two
+processes a cell and stored value. The first writes and settles and saves the voltage of every net of
+the cell. The second starts every run from those voltages (.ic), makes the unstruck run and then each
+strike in turn by altering its PWL source, saves only Q and the sense currents, and judges after a
+window of 100 ns, or 1 us where the defect is an open. It uses a pulse of 17 breakpoints instead of
+200, a largest time step of 50 ns and ngspice's default truncation factor trtol=7 in place of the
+characteriser's 1. Both methods otherwise share the characteriser's ngspice options.
+
+A strike of about 100 fC can drive a net more than 1 V past a rail, and ngspice then stops a transient
+now and then with a time step too small, at a point that moves when the pulse or the options change
+slightly. In the fast method the control block goes on with the next strike. The stalled strike is made
+again in a run of its own from the same settled voltages, with the 200-point pulse, trtol=1 and a 1 ns
+largest step, and is judged against the first unstruck run. A log that holds any other failure, a second
+stall, or a count of stopped transients that differs from the count of incomplete results fails the
+task. strikes.toml gives the number of repeated strikes.
+
+The critical charge of a fault on one stored value is found by bisection over a fixed number of steps
+between zero and a stated upper charge, on one settled state. The upper charge must upset and the
+search fails otherwise. The plan's strike charge is twice the largest critical charge of the plain
+latch's two storage nodes. The charge scale is checked on a node with no restoring driver. A slow ramp
+forced onto the node from its settled voltage gives the charge that brings Q to VDD/2, which is the
+node's capacitance times its voltage step to the switching point, and the critical charge must lie
+within 10% of it.
+
+``python -m shade.study strike NETLIST --charge FC --out DIR`` runs the production test, strikes the
+defect-free cell and every escaped defect by the fast method, and writes strikes.csv and strikes.toml.
+``python -m shade.study critical NETLIST --net NET --polarity P --stored S`` runs one search, and
+``python -m shade.study compare NETLIST --charge FC`` runs both methods side by side.
+
+
+8. Figures
+==========
+
+The figures follow section 3 of the first reference document with equal weights. The vulnerability of
+a cell is SEV(c) = sum over f in F(c) of P_F(f) v(c, f), where v(c, f) is 1 when the fault upsets the
+cell with either value stored. The post-test vulnerability factor is PTVF(c, t) = sum over d in D(c) of
+P_D(d) t(c_d) SEV(c_d), divided by 1 - DC(c, t), and it is 0 where no defect escapes. With equal weights
+it is the mean SEV of the escaped defects.
+
+The product quality is the Williams-Brown figure Q(c) = Y^(1 - DC) with the Poisson cell yield
+Y = exp(-A D0), where A is the cell's footprint from lef/shade33.lef. The kit states no defect density,
+so D0 is 1 per cm2, a pessimistic round figure for cell-internal defects, and the summary states it.
+The effective vulnerability is SEV_eff(c, t) = Q(c) SEV(c) + (1 - Q(c)) PTVF(c, t).
+
+strikes.csv has a row for each defect with whether it was detected, and for each escape whether it
+lost its state unstruck, its SEV, its count of differing verdicts and its upsetting faults.
+strikes.toml names the command, the commit, the corner, the seed, the strike charge and the struck nets,
+and gives DC, SEV, the escape count, the count that lost their state, PTVF, the area, the defect
+density, Q, SEV_eff, the differing count, the verdict count and the ngspice CPU time.
 
 
 9. Strikes on the tiny latch by hand
@@ -558,3 +626,12 @@ layout, so it takes the plain latch's footprint, 6.72 um by 4.62 um or 31.0464 u
 defect density, so D0 is set to a pessimistic 1 per cm2. Q is then exp(-4.78e-8), and SEV_eff =
 Q SEV + (1 - Q) PTVF is 33.33% for any Q, because SEV and PTVF are equal. Every upset is already wrong
 2 ns after the strike, and no other fault moves Q across VDD/2, so no strike's two verdicts differ.
+
+
+12. Limits
+==========
+
+The test runs at tt only, with the fixed sequence of section 2, and Q drives a fixed 10 fF. A level
+between the rails counts by its side of VDD/2, so a defect that holds Q near 1.65 V is judged by a
+margin of millivolts. The test never disturbs a held store, so defects that change only the keeper,
+such as its four source opens, escape it.

@@ -21,7 +21,9 @@ FAILURES = re.compile(r"^\s*(error|fatal|warning|.*simulation\(s\) aborted|.*tim
 
 
 class RunError(Exception):
-    pass
+    def __init__(self, message, log=""):
+        super().__init__(message)
+        self.log = log
 
 
 @dataclass
@@ -62,7 +64,7 @@ def run(task, program):
         raise RunError(f"ngspice exited {finished.returncode} in {task.folder}")
     failure = FAILURES.search(text)
     if failure:
-        raise RunError(f"ngspice in {task.folder}: {failure.group(0).strip()}")
+        raise RunError(f"ngspice in {task.folder}: {failure.group(0).strip()}", text)
     return text
 
 

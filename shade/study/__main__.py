@@ -11,8 +11,8 @@ from pathlib import Path
 from shade.characterise import conditions
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
-from shade.characterise.run import RunError
-from shade.study import runner
+from shade.characterise.run import RunError, ngspice
+from shade.study import runner, strike, vulnerability
 from shade.study.defects import defect_set
 from shade.study.figures import FigureError
 from shade.study.netlist import NetlistError, read
@@ -20,6 +20,23 @@ from shade.study.production import ProductionError
 
 FAILURES = (conditions.ConditionsError, DeckError, MeasureError, RunError, runner.StudyError,
             FigureError, NetlistError, ProductionError)
+LEF      = Path("lef/shade33.lef")
+
+
+def lef_area(cell, lef=LEF):
+    """Footprint of a library cell in um2, from the committed LEF."""
+    if not lef.is_file():
+        raise runner.StudyError(f"{lef} is missing; give --area")
+    inside = False
+    for line in lef.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and fields[:1] == ["SIZE"] and len(fields) >= 4:
+            return float(fields[1]) * float(fields[3])
+        elif inside and fields[:2] == ["END", cell]:
+            break
+    raise runner.StudyError(f"{lef} gives no size for {cell}; give --area")
 
 
 def corner_named(name, config):
@@ -29,9 +46,47 @@ def corner_named(name, config):
     raise runner.StudyError(f"{config} has no corner {name}")
 
 
+def critical(args, corner, out):
+    if args.net is None or args.polarity is None or args.stored is None:
+        raise runner.StudyError("the search needs --net, --polarity and --stored")
+    netlist = read(args.netlist)
+    task = strike.FastTask(out / "critical", netlist, vulnerability.inject(netlist), None, corner,
+                           strike.history(args.stored), [args.net], [], 0.0)
+    low, high = strike.critical_charge(task, ngspice(), strike.Fault(args.net, args.polarity), 0.0,
+                                       args.high * 1e-15, args.steps)
+    print(f"study: {netlist.name} at {corner.name}, {args.polarity} strike on {args.net} with {args.stored} "
+          f"stored: held at {low * 1e15:.4f} fC, upset at {high * 1e15:.4f} fC after {args.steps} steps")
+    return 0
+
+
+def compare(args, corner, out, command):
+    """Both strike methods side by side on the defect-free cell and the named or escaped defects."""
+    netlist = read(args.netlist)
+    schematic = read(args.schematic) if args.schematic else None
+    if args.only:
+        runner.select(defect_set(netlist, schematic), args.only)
+        names = set(args.only)
+    else:
+        outcome = runner.production_test(args.netlist, corner, out / "work" / "production", args.jobs,
+                                         args.schematic)
+        names = {row.defect for row in outcome.rows if not row.verdict.detected}
+    cells = vulnerability.cells_of(netlist, defect_set(netlist, schematic), names)
+    nets = strike.struck_nets(netlist, args.strike_q)
+    report = vulnerability.compare_methods(netlist, cells, corner, args.work or out / "work", args.jobs, nets,
+                                           args.charge * 1e-15)
+    vulnerability.write_comparison(out / "compare.toml", report, command, args.netlist)
+    for method in vulnerability.METHODS:
+        print(f"study: {method}: {report.cpu[method]:.1f} CPU s for {report.count} verdicts, "
+              f"{report.cpu[method] / report.count:.3f} CPU s a verdict")
+    print(f"study: {report.count - len(report.differences)} of {report.count} verdicts equal in every method")
+    for difference in report.differences:
+        print(f"study: differs: {difference}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python -m shade.study", description="defect study of a latch")
-    parser.add_argument("action", choices=["list", "test"])
+    parser.add_argument("action", choices=["list", "test", "strike", "critical", "compare"])
     parser.add_argument("netlist")
     parser.add_argument("--schematic", help="CDL whose s terminal breaks a tie of the source rule")
     parser.add_argument("--corner", default="tt")
@@ -40,6 +95,16 @@ def main():
     parser.add_argument("--work", help="run folders (default: OUT/work)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--only", action="append", help="one defect; repeat for more (default: all)")
+    parser.add_argument("--charge", type=float, help="strike charge in fC")
+    parser.add_argument("--strike-q", action="store_true", help="strike Q too, as in a hardened latch")
+    parser.add_argument("--area", type=float, help="cell area in um2 (default: from lef/shade33.lef)")
+    parser.add_argument("--density", type=float, default=vulnerability.DENSITY_CM2,
+                        help="defect density in 1/cm2 for the product quality")
+    parser.add_argument("--net", help="struck net of the critical-charge search")
+    parser.add_argument("--polarity", choices=strike.POLARITIES)
+    parser.add_argument("--stored", type=int, choices=(0, 1))
+    parser.add_argument("--high", type=float, default=200.0, help="upper charge of the search in fC")
+    parser.add_argument("--steps", type=int, default=10, help="bisection steps of the search")
     args = parser.parse_args()
 
     try:
@@ -52,10 +117,28 @@ def main():
 
         out = Path(args.out or f"build/study/{read(args.netlist).name}")
         out.mkdir(parents=True, exist_ok=True)
+        corner = corner_named(args.corner, args.config)
+        command = shlex.join(["python", "-m", "shade.study"] + sys.argv[1:])
+        if args.action == "critical":
+            return critical(args, corner, out)
+        if args.action in ("strike", "compare"):
+            if args.charge is None:
+                raise runner.StudyError("give the strike charge with --charge")
+            if args.action == "compare":
+                return compare(args, corner, out, command)
+            area = args.area or lef_area(read(args.netlist).name)
+            study = vulnerability.vulnerability_study(args.netlist, corner, args.work or out / "work", args.jobs,
+                                                      args.charge * 1e-15, area, args.density, args.schematic,
+                                                      args.strike_q)
+            vulnerability.write_table(out / "strikes.csv", study)
+            vulnerability.write_summary(out / "strikes.toml", study, command, args.netlist)
+            print(f"study: {study.production.cell} at {corner.name}: DC {100 * study.production.dc:.2f}%, "
+                  f"SEV {100 * study.sev:.2f}%, PTVF {100 * study.ptvf:.2f}%, SEV_eff {100 * study.sev_eff:.2f}%, "
+                  f"{study.verdicts} strike verdicts, ngspice {study.cpu_seconds:.1f} CPU s, tables in {out}")
+            return 0
         outcome = runner.production_test(args.netlist, corner_named(args.corner, args.config),
                                       args.work or out / "work", args.jobs, args.schematic, args.only)
         runner.write_table(out / "defects.csv", outcome)
-        command = shlex.join(["python", "-m", "shade.study"] + sys.argv[1:])
         runner.write_summary(out / "summary.toml", outcome, command, args.netlist)
     except FAILURES as error:
         print(f"study: {error}", file=sys.stderr)

@@ -23,8 +23,11 @@ The commands run from the repository root. They are listed in the table below.
 | `make verilog`      | Writes build/verilog/shade33.v from the typical Liberty.                                 |
 | `make views-update` | Copies the built LEF, Liberty and Verilog to lef/, lib/ and verilog/, the committed views. |
 | `make block`        | Builds the routed block island_ctrl through OpenROAD-flow-scripts on the project's platform into build/block/6_final.odb and 6_final.gds. |
-| `make study-tiny`   | Runs the production test of every defect of the hand-worked tiny latch and compares it with the hand results. |
+| `make study-tiny`   | Runs the production test of every defect of the hand-worked tiny latch and compares it with the hand results. The strike results of the tiny latch are compared by the unit tests. |
 | `python -m shade.study test NETLIST` | Runs the production test of every defect of a latch netlist and writes its defect table and summary into build/study. |
+| `python -m shade.study strike NETLIST --charge FC` | Runs the production test, then strikes the defect-free cell and every escaped defect, and writes SEV, PTVF and SEV_eff with their table into build/study. |
+| `python -m shade.study critical NETLIST --net NET --polarity P --stored S` | Finds the critical charge of one fault by bisection. |
+| `python -m shade.study compare NETLIST --charge FC` | Runs the literal and the fast strike methods side by side and reports their CPU time a verdict and every verdict that differs. |
 
 The venv is made with the machine's python3 and is rebuilt only when pyproject.toml changes. `make test`
 runs the unit tests alone. Some of them read build/extracted, lib/ and verilog/, so they follow `make`.
@@ -34,8 +37,8 @@ ngspice processes as the machine has cores, each with one thread; `make lib JOBS
 
 doc/characterisation.rst describes the benches, the tables and the limits of the Liberty files.
 doc/block.rst describes the routed block, its platform and its results. doc/study.rst describes the
-defect set, the production test and the defect coverage of the latches, and the hand-worked tiny latch
-that checks them.
+defect set, the production test, the strike bench and the figures DC, SEV, PTVF and SEV_eff of the
+latches, and the hand-worked tiny latch that checks them.
 
 ## 3. Sign-off
 
