@@ -33,7 +33,10 @@ against the budgets.
      - A fault is a net and a polarity, struck in both stored states, and upsets when either state
        does (shade33 library architecture, section 7.3). The locked row strike_dlat binds the strike
        strength instead, and the SEV of the plain latch is recorded without a bound.
-     - shade33:spec:strike_dlat at tt, ss and ff. study:tiny_netlist checks the counting.
+     - shade33:spec:strike_dlat at tt, ss and ff. tests/test_study_strike.py,
+       test_fault_counts_when_either_state_is_upset, checks the counting, and the tiny latch's strike
+       study in tests/test_study_tiny_strikes.py gives 2 of 6 faults where counting per state gives 2
+       of 12.
    * - 2
      - Shared GATE complement upsets hardened latches (R1, R2, R3)
      - A 101 fC negative strike on a shared GATE_N, with 0 stored and D at 1, opened the input switches
@@ -98,18 +101,20 @@ against the budgets.
      - A 10 MOhm open in one TMR copy settles with about 140 ns. A strike 3 ns into hold read as an
        upset 2 ns later and recovered by itself after 92 ns.
      - medium
-     - Each strike starts from the settled hold state, an operating point with GATE low and nodesets
-       for the stored value. The verdict is taken 1 us after the strike, the 2 ns verdict is recorded,
-       and strikes whose two verdicts differ are counted apart.
-     - study:settled_verdict, a tiny-netlist case whose two verdicts differ.
+     - Each strike starts from the settled hold state, written through GATE and held for 1 us. The
+       verdict is taken when Q has settled, 1 us after the strike where the defect is an open, the 2 ns
+       verdict is recorded, and strikes whose two verdicts differ are counted apart.
+     - tests/test_study_strike.py, test_open_on_q_recovers_after_the_early_verdict, a tiny-netlist
+       case whose two verdicts differ.
    * - 9
      - ngspice can step over the strike (R3)
      - With a 1 ns maximum step an EXP strike source was skipped, and the node peaked at 0.09 V instead
        of 5.47 V.
      - medium
      - The strike is a PWL source.
-     - study:strike_charge, which integrates the simulated current and requires the charge within 2%
-       of Q_strike.
+     - tests/test_study_strike.py, test_simulated_strike_injects_the_charge, which integrates the
+       simulated current through the sense source and requires the charge within 2%, also 1.01 us and
+       10.01 us after the start at a 50 ns largest step. Every strike run checks its own charge.
    * - 10
      - CI budget tighter than planned (R3)
      - A TMR transient takes 0.66 s against 0.19 s for the plain latch, so characterisation takes
@@ -169,8 +174,9 @@ bench or characteriser must follow, and the pending rows keep it open until then
      - Each strike run writes its state through GATE and lets it settle. Every strike is compared with
        an unstruck run of the same defective cell, and defects that lose the state without a strike
        are reported as a separate class, with the SEV given to that class stated in the summary.
-     - review:defective_state, study:defects_dlattmr and study:defects_dlathiper. The defect benches
-       must write and settle the state before each strike and keep the unstruck run beside it.
+     - tests/test_study_strike.py, test_cell_that_loses_its_state_unstruck_counts_every_fault, and
+       the strike bench of doc/study.rst, section 7. study:defects_dlattmr and study:defects_dlathiper
+       stand for the hardened latches' tables.
 
 
 3. Review of the study before its harness
@@ -198,7 +204,8 @@ of the plan, section 5, are listed in the table below.
      - high
      - Each strike run and its unstruck twin write the opposite value and then the stored value through
        GATE before they settle.
-     - review:defective_state, and study:defects_dlattmr for the TMR latch's study.
+     - tests/test_study_strike.py, test_strike_between_the_critical_charges_upsets_only_after_the_history,
+       on the tiny latch, and study:defects_dlattmr for the TMR latch's study.
    * - T2
      - The planned hand check of Q_strike cannot pass
      - Node capacitance times the switching threshold gives 7 to 11 fC, while bisection gives 37 to
@@ -206,7 +213,9 @@ of the plan, section 5, are listed in the table below.
      - medium
      - The charge scale is checked on a node with no restoring driver, within 10%, and driven nodes
        report the ratio. The plain latch's keeper sizing sets Q_strike and is stated.
-     - shade33:spec:strike_dlat and study:make_study, whose plain-latch run states Q_strike.
+     - tests/test_study_strike.py, test_undriven_critical_charge_equals_the_switching_charge, on the
+       tiny latch's store. shade33:spec:strike_dlat and study:make_study, whose plain-latch run states
+       Q_strike and the ratio on its driven nodes.
    * - T3
      - Study cost projected from the reference's defect counts
      - The planned TMR latch has 48 FETs and 23 internal nets, so 416 defects and not 216.
@@ -222,7 +231,9 @@ of the plan, section 5, are listed in the table below.
      - medium
      - PWL times are written at full double precision, and every strike run measures its own charge
        and fails outside 2%.
-     - study:strike_charge.
+     - tests/test_study_strike.py, test_simulated_strike_injects_the_charge and
+       test_strike_at_seven_digits_fails. review:seven_digits records that seven digits first merge
+       this harness's points at 10 us, not at 1 us.
    * - T5
      - Literal HiPeR-style forms fail the strike rules
      - A second loop closed through Q latched the wrong value on 12 of 96 Q strikes at tt, and two
@@ -237,4 +248,5 @@ of the plan, section 5, are listed in the table below.
      - medium
      - Fewer PWL breakpoints at the same charge, kept only where the verdicts equal the fine pulse's on
        a stated sample, and the mismatch repeat as batch tasks.
-     - study:make_study.
+     - doc/study.rst, section 11, which compares the literal and the fast method on 340 strikes of the
+       plain latch. study:make_study stands for the mismatch repeat.

@@ -547,8 +547,9 @@ density, Q, SEV_eff, the differing count, the verdict count and the ngspice CPU 
 
 The tiny latch is not hardened, so its struck nets are its three internal nets d_n, gate_n and store,
 and it has six faults. Its strike charge follows the plan's rule with the store as the storage node.
-It is twice the larger of the store's two critical charges, a positive strike with 0 stored on the
-store and a negative strike with 1 stored. The store has no driver in hold, so each critical charge is
+It is twice the larger of the store's two critical charges. Q is the complement of the store, so a
+positive strike upsets the store with 1 stored, when the store is at 0 V, and a negative strike upsets
+it with 0 stored. The store has no driver in hold, so each critical charge is
 about its capacitance of some 6 fF times the 1.6 V that it must move to the output inverter's switching
 point, and the strike is about 20 fC. A strike's current peaks at 0.47 Q / 15 ps, about 0.63 mA, 9 ps
 after it starts. The results below were worked out by hand before the harness struck the tiny latch,
@@ -566,11 +567,11 @@ the rails.
      - Reasoning
      - Upsets
    * - store, positive
-     - With 0 stored the store is at 0 V and floats. Twice its critical charge lifts it well past the
+     - With 1 stored the store is at 0 V and floats. Twice its critical charge lifts it well past the
        switching point, and nothing pulls it back, so Q settles at 0.
      - yes
    * - store, negative
-     - With 1 stored the same holds toward VSS, and Q settles at 1.
+     - With 0 stored the store is at VDD, the same holds toward VSS, and Q settles at 1.
      - yes
    * - gate_n, positive
      - gate_n sits at VDD in hold. Pushing it higher turns MP2 further off.
@@ -581,10 +582,10 @@ the rails.
        the 10 fC the store needs.
      - no
    * - d_n, positive
-     - With 0 stored d_n is at VDD, and the junctions of MP1 and MP2 clamp it about one diode drop
-       above VDD. MP2 then has about 1 V between gate and source, near its threshold, for some 20 ps and
-       moves well under 1 fC into the store. With 1 stored the strike pushes d_n toward the store's own
-       level.
+     - With 1 stored d_n is at VDD and the store at 0 V, and the junctions of MP1 and MP2 clamp d_n
+       about one diode drop above VDD. MP2 then has about 1 V between gate and source, near its
+       threshold, for some 20 ps and moves well under 1 fC into the store. With 0 stored the strike
+       pushes d_n toward the store's own level.
      - no
    * - d_n, negative
      - The mirror case with MN2, clamped about one diode drop below VSS.
@@ -609,11 +610,11 @@ store floats in hold as it does in the defect-free latch.
        Both store faults upset, and the others do not.
      - 2 of 6
    * - open:nmos:GATE:d_n:store
-     - A 0 is held near 1.2 V, so the positive store strike needs less charge than before and still
-       upsets. The d_n negative strike now meets an open in MN2's source and moves the store even less.
+     - With 1 stored the store's low level is held near 1.2 V, so the positive store strike needs less
+       charge than before and still upsets. The d_n negative strike now meets an open in MN2's source and moves the store even less.
      - 2 of 6
    * - open:pmos:gate_n:d_n:store
-     - The mirror case, with a 1 held near 2.2 V.
+     - The mirror case, with the store's high level held near 2.2 V with 0 stored.
      - 2 of 6
    * - bridge:gate_n:VDD
      - gate_n is tied to VDD through 1 Ohm, so its strikes move it by millivolts. The store holds 0 V or

@@ -56,6 +56,12 @@ def critical(args, corner, out):
                                        args.high * 1e-15, args.steps)
     print(f"study: {netlist.name} at {corner.name}, {args.polarity} strike on {args.net} with {args.stored} "
           f"stored: held at {low * 1e15:.4f} fC, upset at {high * 1e15:.4f} fC after {args.steps} steps")
+    if args.switching:
+        ramp = strike.FastTask(out / "switching", netlist, vulnerability.inject(netlist), None, corner,
+                               strike.history(args.stored), [args.net], [strike.Fault(args.net, args.polarity)], 0.0)
+        charge, threshold = strike.switching_charge(ramp, ngspice())
+        print(f"study: a slow ramp moves {args.net} to {threshold:.4f} V, where Q switches, with "
+              f"{charge * 1e15:.4f} fC, and the upsetting charge is {high / charge:.4f} times that")
     return 0
 
 
@@ -105,6 +111,8 @@ def main():
     parser.add_argument("--stored", type=int, choices=(0, 1))
     parser.add_argument("--high", type=float, default=200.0, help="upper charge of the search in fC")
     parser.add_argument("--steps", type=int, default=10, help="bisection steps of the search")
+    parser.add_argument("--switching", action="store_true",
+                        help="also the charge that a slow ramp needs to switch Q, for a net with no driver in hold")
     args = parser.parse_args()
 
     try:
