@@ -629,10 +629,190 @@ Q SEV + (1 - Q) PTVF is 33.33% for any Q, because SEV and PTVF are equal. Every 
 2 ns after the strike, and no other fault moves Q across VDD/2, so no strike's two verdicts differ.
 
 
+10. Harness against the hand strikes
+====================================
+
+The harness reproduces every hand result of section 9. The store's critical charges come from
+``python -m shade.study critical tests/cases/study/tiny_latch.cdl --net store --polarity P --stored S
+--high 40 --steps 10 --switching`` at commit f3b6387, given in the table below with the charge that a
+slow ramp needs to bring Q to VDD/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Strike
+     - Critical charge (fC)
+     - Ramp charge (fC)
+     - Store where Q switches (V)
+   * - positive, 1 stored
+     - 10.664 to 10.703
+     - 10.760
+     - 1.508
+   * - negative, 0 stored
+     - 11.523 to 11.563
+     - 11.639
+     - 1.474
+
+The upper ends lie within 0.7% of the ramp charges, inside the plan's 10% for a node with no driver. The
+strike charge is twice the larger upper end, 23.125 fC. The table below gives the hand results beside
+those of ``python -m shade.study strike tests/cases/study/tiny_latch.cdl --charge 23.125 --area 31.0464``
+at commit f3b6387, whose tables are committed in study/tiny_latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - By hand
+     - By the harness
+   * - Struck nets and faults
+     - d_n, gate_n, store, 6 faults
+     - the same
+   * - Upsetting faults of the defect-free cell
+     - store positive and negative
+     - the same
+   * - SEV of the defect-free cell
+     - 33.33%
+     - 33.3333%
+   * - Escapes, and those that lose their state unstruck
+     - 4 and 0
+     - 4 and 0
+   * - Upsetting faults of each escape
+     - store positive and negative
+     - the same for all four
+   * - PTVF
+     - 33.33%
+     - 33.3333%
+   * - Q(c)
+     - exp(-4.78e-8)
+     - 0.999999952236
+   * - SEV_eff
+     - 33.33%
+     - 33.3333%
+   * - Strikes whose two verdicts differ
+     - 0
+     - 0
+
+The first draft of section 9 named the stored values the wrong way round in three rows of reasoning,
+which the harness's settled voltages showed. The rows now say which value is stored, and no result
+changed. The unit tests in tests/test_study_strike.py add four cases on the tiny latch that the hand
+table does not hold. With the Q pull-up opened (open:pmos:store:VDD:Q) and Q struck negative with 1
+stored, Q is wrong 2 ns after the strike and right 1 us later. With the transmission gate's NMOS
+opened (open:nmos:GATE:d_n:store), the written history leaves the store's low level well above 0 V, so the
+store's critical charge is less than half of that found when only the stored value is written, and a
+strike between the two upsets only after the written history. With the store bridged to VSS the cell
+loses its stored 0 unstruck, so its SEV is 1. The critical charges of the store lie within 10% of the
+ramp charges in both stored values.
+
+
+11. Cost of a strike verdict
+============================
+
+The two methods of section 7 ran side by side on the extracted plain latch at tt with a strike of
+112.5 fC, from ``python -m shade.study compare build/extracted/shade33_dlat_1.spice --schematic
+cells/shade33_dlat_1.cdl --charge 112.5 --jobs 4`` at commit f3b6387. Its report is committed as
+study/shade33_dlat_1/compare.toml. The sample is the defect-free cell and the 16 defects that escape the
+production test, 6 opens and 10 bridges, each struck on its 5 internal nets with both polarities and
+both stored values. Of its 340 verdicts, 79 are upsets and 8 differ between 2 ns and the settled
+reading. All 340 verdicts of each method are equal, at 2 ns, settled and in the lost class. The
+results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Method
+     - CPU s
+     - CPU s a verdict
+     - Against literal
+   * - Literal: a process a strike, full write, 1 us settle, 1 us window, 200-point pulse
+     - 497.4
+     - 1.463
+     - 1
+   * - Fast, with the 200-point pulse
+     - 128.0
+     - 0.376
+     - 3.9 times fewer
+   * - Fast, with the 17-point pulse
+     - 48.4
+     - 0.142
+     - 10.3 times fewer
+
+Each fast method repeated one stalled strike with the 200-point pulse. The plain latch's critical
+charges from ``python -m shade.study critical build/extracted/shade33_dlat_1.spice --high 150 --steps
+12`` at commit f3b6387 are 32.30 fC (store, negative, 1 stored), 35.82 fC (store, positive, 0 stored),
+54.93 fC (store_n, positive, 1 stored) and 56.21 fC (store_n, negative, 0 stored). Twice the largest
+is 112.4 fC, so the sample's 112.5 fC is the plan's strike charge to within 0.1%.
+
+The projected cost of the study of each latch of the plan is given in the table below. It strikes every
+defect, an upper bound, since only escapes are struck. Each verdict costs the measured 0.142 or 1.463
+CPU s times the latch's transient cost against the plain latch, 4.3 for the TMR latch and 1.7 for the
+HiPeR-style latch (shade33 library architecture, section 6), and the production test adds 1.66 CPU s
+a cell times the same factor. The HiPeR-style latch is taken with 22 FETs and 8 internal nets until it
+is drawn. The mismatch repeat is 30 times the study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 12 12 12 11 11
+
+   * - Latch
+     - Defects
+     - Struck nets
+     - Verdicts
+     - Fast CPU h
+     - Literal CPU h
+     - Fast, 30 samples
+     - Literal, 30 samples
+   * - shade33_dlat_1
+     - 47
+     - 5
+     - 960
+     - 0.06
+     - 0.41
+     - 1.8
+     - 12
+   * - TMR latch, 48 FETs, 23 nets
+     - 416
+     - 24
+     - 40032
+     - 7.6
+     - 70.8
+     - 229
+     - 2123
+   * - HiPeR-style latch
+     - 90
+     - 9
+     - 3276
+     - 0.29
+     - 2.33
+     - 8.7
+     - 70
+
+
 12. Limits
 ==========
 
-The test runs at tt only, with the fixed sequence of section 2, and Q drives a fixed 10 fF. A level
-between the rails counts by its side of VDD/2, so a defect that holds Q near 1.65 V is judged by a
-margin of millivolts. The test never disturbs a held store, so defects that change only the keeper,
-such as its four source opens, escape it.
+The test and the strikes run at tt only, and Q drives a fixed 10 fF. A level between the rails counts
+by its side of VDD/2, so a defect that holds Q near 1.65 V is judged by a margin of millivolts. The test
+never disturbs a held store, so defects that change only the keeper, such as its four source opens,
+escape it.
+
+The bench reads Q only. The stores of a hardened latch, which the plan counts apart as hidden errors,
+are not read yet, and the pending row study:hidden_stores stands for them. The charge scale is checked
+on the tiny latch's undriven store only. The ratio on the plain latch's driven nodes and the plan's
+strike charge belong to the plain latch's study, and the 112.5 fC of section 11 is the value measured
+in this part.
+
+The fast method's shortcuts were compared with the literal method on the plain latch at tt only, with
+one strike charge. The hardened latches must repeat the comparison on a sample of their own, since a
+100 ns window that suffices for the plain latch's bridges may not suffice for theirs. Before stalled
+strikes were repeated, strikes of 400 fC stopped ngspice with a time step too small in two of four
+searches on the plain latch. With the repeat, the same two searches from 400 fC ran to their end at
+commit f3b6387. A stalled strike is repeated once, and a second stall fails the run. The CPU time of a
+run depends on the machine's load. Two earlier runs of the comparison, on the code before commit
+f3b6387, gave ratios of 13.0 and 10.8 with all 340 verdicts equal.
+
+The hand results of the tiny latch give every struck cell the same SEV, so they cannot tell PTVF from
+SEV. The unit tests check PTVF and SEV_eff by hand with unequal values. The defect density of 1 per cm2
+is a stated figure, not a measured one.
