@@ -166,6 +166,29 @@ def test_stalled_strike_is_set_apart():
     assert stalled == [NEGATIVE]
 
 
+STALL = """doAnalyses: TRAN:  Timestep too small; time = 1.01071e-09, timestep = 1.25e-20: trouble with node "vdd"
+tran simulation(s) aborted
+Error: measure  early  find(AT) : out of interval
+Error: measure  final  find(AT) : out of interval
+Error: &early: no such variable.
+Error: &final: no such variable.
+"""
+
+
+@pytest.mark.parametrize("extra, alone", [
+    ("",                                                        True),
+    ("Warning: Model issue on line 239\n",                     False),
+    ("Error: measure  injected  find(AT) : out of interval\n", False),
+    ("Error: no such vector as v(ramp).\n",                    False),
+])
+def test_stall_is_told_from_other_failures(extra, alone):
+    assert strike.stall_only(RunError("stalled", STALL + extra)) is alone
+
+
+def test_log_without_failures_is_no_stall():
+    assert not strike.stall_only(RunError("other", "No. of Data Rows : 90\n"))
+
+
 @pytest.mark.parametrize("stalls", [False, True])
 def test_stalled_unstruck_run_fails(stalls):
     with pytest.raises(StrikeError, match="unreadable result line"):

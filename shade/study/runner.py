@@ -135,7 +135,12 @@ def write_summary(path, outcome, command, netlist_path):
         ("defect_free_longest_wrong_ns", f"{outcome.clean.longest_ns:.3f}"),
         ("ngspice_cpu_seconds",          f"{outcome.cpu_seconds:.1f}"),
     ]
+    write_pairs(path, f"production test of {outcome.cell}", pairs)
+
+
+def write_pairs(path, title, pairs, tail=()):
+    """A small TOML file of aligned keys under a heading comment."""
     width = max(len(key) for key, _ in pairs)
-    lines = [f"# production test of {outcome.cell}, written by the study runner"]
+    lines = [f"# {title}, written by the study runner"]
     lines += [f"{key:<{width}} = {value}" for key, value in pairs]
-    Path(path).write_text("\n".join(lines) + "\n")
+    Path(path).write_text("\n".join(lines + list(tail)) + "\n")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from shade.characterise import deck
 from shade.characterise.measure import MeasureError, read_waveforms
-from shade.characterise.run import RunError, Task, run
+from shade.characterise.run import FAILURES, RunError, Task, run
 from shade.study import production
 from shade.study.defects import OPEN_NET
 
@@ -353,8 +353,7 @@ def results(log, where, stalls=False):
 
 def stall_only(error):
     """True when every failure line of a run's log comes from transients that stopped short."""
-    lines = [line for line in error.log.splitlines() if re.match(r"^\s*(error|fatal|warning|doAnalyses|.*aborted)",
-                                                                 line, re.I)]
+    lines = [line for line in error.log.splitlines() if FAILURES.match(line)]
     return bool(lines) and all(STALL_LINES.match(line) for line in lines)
 
 
