@@ -13,24 +13,26 @@ from shade.characterise.run import FAILURES, RunError, Task, run
 from shade.study import production
 from shade.study.defects import OPEN_NET
 
-RISE_S           = 5e-12
-FALL_S           = 20e-12
-PULSE_SPAN_S     = 200e-12    # tail beyond it holds e^-10 of the charge
-FINE_POINTS      = 200
-COARSE_TIMES_PS  = (0, 1, 2.5, 4.5, 7, 10, 14, 19, 25, 33, 43, 56, 72, 92, 118, 150, 200)
-CHARGE_TOLERANCE = 0.02
-EARLY_NS         = 2.0
+RISE_S            = 5e-12
+FALL_S            = 20e-12
+PULSE_SPAN_S      = 200e-12    # tail beyond it holds e^-10 of the charge
+FINE_POINTS       = 200
+COARSE_TIMES_PS   = (0, 1, 2.5, 4.5, 7, 10, 14, 19, 25, 33, 43, 56, 72, 92, 118, 150, 200)
+CHARGE_TOLERANCE  = 0.02
+EARLY_NS          = 2.0
 LITERAL_SETTLE_NS = 1000.0
 LITERAL_WINDOW_NS = 1000.0
-FAST_WINDOW_NS   = 100.0
-OPEN_WINDOW_NS   = 1000.0
-LEAD_NS          = 1.0        # quiet time before a strike from the settled state
-END_MARGIN_NS    = 0.01
-LITERAL_STEP_NS  = 1.0        # largest time step of the literal method
-FAST_STEP_NS     = 50.0       # PWL corners still force steps at every edge and strike point
-FAST_OPTIONS     = "trtol=7"  # ngspice's default truncation factor, against 1 in the characteriser
-POLARITIES       = ("positive", "negative")
-SETTLED          = "settled.txt"
+FAST_WINDOW_NS    = 100.0
+OPEN_WINDOW_NS    = 1000.0
+LEAD_NS           = 1.0        # quiet time before a strike from the settled state
+END_MARGIN_NS     = 0.01
+LITERAL_STEP_NS   = 1.0        # largest time step of the literal method
+FAST_STEP_NS      = 50.0       # PWL corners still force steps at every edge and strike point
+FAST_OPTIONS      = "trtol=7"  # ngspice's default truncation factor, against 1 in the characteriser
+POLARITIES        = ("positive", "negative")
+SETTLED           = "settled.txt"
+RAMP_NS           = 200.0
+RAMP              = re.compile(r"^ramp (\S+) (\S+)\s*$", re.M)
 
 # What ngspice writes when one transient of a control block stops short and the
 # measurements after it find no data; the block then goes on with the next run.
@@ -262,7 +264,8 @@ def ramp_deck(netlist, netlist_path, corner, stored, net, settled, ramp_ns):
     start = " ".join(f"v({node(other)})={voltage!r}" for other, voltage in settled.items() if other != net)
     begin = settled[net]
     end = 0.0 if begin > corner.vdd / 2 else corner.vdd
-    return "\n".join(common(netlist, netlist_path, corner, f"{netlist.name} charge of {net} to the switching point") + [
+    title = f"{netlist.name} charge of {net} to the switching point"
+    return "\n".join(common(netlist, netlist_path, corner, title) + [
         "vgate gate 0 0",
         f"vd d 0 {opposite * corner.vdd:g}",
         f"vramp ramp 0 pwl(0 {begin!r} {ramp_ns!r}n {end!r})",
@@ -273,17 +276,13 @@ def ramp_deck(netlist, netlist_path, corner, stored, net, settled, ramp_ns):
         transient(ramp_ns, ramp_ns / 200),
         f"meas tran switch when v(q)={corner.vdd / 2!r}",
         "meas tran pushed integ i(vforce) from=0 to=switch",
-        f"meas tran threshold find v(ramp) at=switch",
+        "meas tran threshold find v(ramp) at=switch",
         'echo "ramp $&pushed $&threshold"',
         "quit",
         ".endc",
         ".end",
         "",
     ])
-
-
-RAMP = re.compile(r"^ramp (\S+) (\S+)\s*$", re.M)
-RAMP_NS = 200.0
 
 
 def switching_charge(task, program):
@@ -322,8 +321,8 @@ class Strike:
 def results(log, where, stalls=False):
     """The result lines of a run's log; with stalls, also the faults whose transient stopped short.
 
-    A stalled run leaves its result line without the readings of Q. Only
-    the unstruck run and every line the pattern reads count as results.
+    A stalled run leaves its result line without the readings of Q. Any
+    other short line, and a short line of the unstruck run, fails.
     """
     found, stalled = [], []
     for line in re.findall(r"^result .*$", log, re.M):
