@@ -634,7 +634,9 @@ def undriven(tmp_path_factory, netlist, program):
     def measure(stored):
         fault = POSITIVE if stored else NEGATIVE
         task = fast_task(work / f"stored{stored}", netlist, None, strike.history(stored), ["store"], [fault], 0.0)
-        return strike.critical_charge(task, program, fault, 0.0, HIGH_C, STEPS), strike.switching_charge(task, program)
+        settled = task.settle(program)
+        return (strike.critical_charge(task, program, fault, 0.0, HIGH_C, STEPS, settled),
+                strike.switching_charge(task, program, "store", settled))
 
     return dict(zip((0, 1), in_parallel(measure, (0, 1))))
 

@@ -52,14 +52,14 @@ def critical(args, corner, out):
     netlist = read(args.netlist)
     task = strike.FastTask(out / "critical", netlist, vulnerability.inject(netlist), None, corner,
                            strike.history(args.stored), [args.net], [], 0.0)
-    low, high = strike.critical_charge(task, ngspice(), strike.Fault(args.net, args.polarity), 0.0,
-                                       args.high * 1e-15, args.steps)
+    program = ngspice()
+    settled = task.settle(program)
+    low, high = strike.critical_charge(task, program, strike.Fault(args.net, args.polarity), 0.0,
+                                       args.high * 1e-15, args.steps, settled)
     print(f"study: {netlist.name} at {corner.name}, {args.polarity} strike on {args.net} with {args.stored} "
           f"stored: held at {low * 1e15:.4f} fC, upset at {high * 1e15:.4f} fC after {args.steps} steps")
     if args.switching:
-        ramp = strike.FastTask(out / "switching", netlist, vulnerability.inject(netlist), None, corner,
-                               strike.history(args.stored), [args.net], [strike.Fault(args.net, args.polarity)], 0.0)
-        charge, threshold = strike.switching_charge(ramp, ngspice())
+        charge, threshold = strike.switching_charge(task, program, args.net, settled)
         print(f"study: a slow ramp moves {args.net} to {threshold:.4f} V, where Q switches, with "
               f"{charge * 1e15:.4f} fC, and the upsetting charge is {high / charge:.4f} times that")
     return 0
@@ -69,14 +69,15 @@ def compare(args, corner, out, command):
     """Both strike methods side by side on the defect-free cell and the named or escaped defects."""
     netlist = read(args.netlist)
     schematic = read(args.schematic) if args.schematic else None
+    defects = defect_set(netlist, schematic)
     if args.only:
-        runner.select(defect_set(netlist, schematic), args.only)
+        runner.select(defects, args.only)
         names = set(args.only)
     else:
         outcome = runner.production_test(args.netlist, corner, out / "work" / "production", args.jobs,
                                          args.schematic)
         names = {row.defect for row in outcome.rows if not row.verdict.detected}
-    cells = vulnerability.cells_of(netlist, defect_set(netlist, schematic), names)
+    cells = vulnerability.cells_of(netlist, defects, names)
     nets = strike.struck_nets(netlist, args.strike_q)
     report = vulnerability.compare_methods(netlist, cells, corner, args.work or out / "work", args.jobs, nets,
                                            args.charge * 1e-15)

@@ -285,16 +285,13 @@ def ramp_deck(netlist, netlist_path, corner, stored, net, settled, ramp_ns):
     ])
 
 
-def switching_charge(task, program):
-    """Charge that a slow ramp pushes into an undriven struck node up to Q's switching point.
+def switching_charge(task, program, net, settled=None):
+    """Charge that a slow ramp pushes into an undriven net up to Q's switching point.
 
     Returns (charge, node voltage at the switching point); the charge is C times
     the voltage step, with C taken over the step.
     """
-    if len(task.faults) != 1:
-        raise StrikeError("the switching charge is taken on one struck net")
-    net = task.faults[0].net
-    settled = task.settle(program)
+    settled = task.settle(program) if settled is None else settled
     folder = Path(task.folder).resolve() / "ramp"
     log = run(Task(folder, ramp_deck(task.netlist, Path(task.folder).resolve() / "latch.spice", task.corner,
                                      task.stored, net, settled, RAMP_NS)), program)
@@ -530,9 +527,9 @@ class LiteralTask:
         return found[0]
 
 
-def critical_charge(task, program, fault, low, high, steps):
+def critical_charge(task, program, fault, low, high, steps, settled=None):
     """The bracket of a fault's critical charge on one settled state, by bisection."""
-    settled = task.settle(program)
+    settled = task.settle(program) if settled is None else settled
     count = iter(range(steps + 2))
 
     def upsets_at(charge):
