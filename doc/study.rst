@@ -657,7 +657,7 @@ slow ramp needs to bring Q to VDD/2.
 The upper ends lie within 0.7% of the ramp charges, inside the plan's 10% for a node with no driver. The
 strike charge is twice the larger upper end, 23.125 fC. The table below gives the hand results beside
 those of ``python -m shade.study strike tests/cases/study/tiny_latch.cdl --charge 23.125 --area 31.0464``
-at commit f3b6387, whose tables are committed in study/tiny_latch.
+at commit f3b6387, whose tables are committed in doc/study/tiny_latch.
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +712,7 @@ ramp charges in both stored values.
 The two methods of section 7 ran side by side on the extracted plain latch at tt with a strike of
 112.5 fC, from ``python -m shade.study compare build/extracted/shade33_dlat_1.spice --schematic
 cells/shade33_dlat_1.cdl --charge 112.5 --jobs 4`` at commit f3b6387. Its report is committed as
-study/shade33_dlat_1/compare.toml. The sample is the defect-free cell and the 16 defects that escape the
+doc/study/shade33_dlat_1/compare.toml. The sample is the defect-free cell and the 16 defects that escape the
 production test, 6 opens and 10 bridges, each struck on its 5 internal nets with both polarities and
 both stored values. Of its 340 verdicts, 79 are upsets and 8 differ between 2 ns and the settled
 reading. All 340 verdicts of each method are equal, at 2 ns, settled and in the lost class. The

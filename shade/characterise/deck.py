@@ -30,7 +30,8 @@ class Corner:
     process: str
     vdd:     float
     temp:    float
-    library: str        # Liberty library name, such as shade33_tt_3p30V_25C
+    library: str         # Liberty library name, such as shade33_tt_3p30V_25C
+    models:  str = None  # model and temperature lines given by signoff, in place of the kit's
 
 
 def kit_root():
@@ -44,11 +45,13 @@ def kit_root():
 
 
 def header(title, corner, netlist):
-    kit = kit_root()
+    if corner.models:
+        models = [f".include {Path(corner.models).resolve()}"]
+    else:
+        models = [f".lib {kit_root() / MODELS} mos_{corner.process}", f".temp {corner.temp:g}"]
     return "\n".join([
         f"* {title} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C",
-        f".lib {kit / MODELS} mos_{corner.process}",
-        f".temp {corner.temp:g}",
+        *models,
         f".option {OPTIONS}",
         f".include {Path(netlist).resolve()}",
     ])

@@ -12,7 +12,7 @@ from shade.characterise import conditions
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
 from shade.characterise.run import RunError, ngspice
-from shade.study import runner, strike, vulnerability
+from shade.study import bench, runner, strength, strike, vulnerability
 from shade.study.defects import defect_set
 from shade.study.figures import FigureError
 from shade.study.netlist import NetlistError, read
@@ -65,6 +65,56 @@ def critical(args, corner, out):
     return 0
 
 
+def measure_strength(args, corner, out, command):
+    """Critical charges of the storage nodes, driven and undriven, and Q_strike."""
+    if not args.storage:
+        raise runner.StudyError("name the storage nets with --storage")
+    netlist = read(args.netlist)
+    stores = strength.measure(netlist, corner, args.work or out / "work", args.jobs, args.storage,
+                              args.high * 1e-15, args.steps)
+    charge = strength.write_report(out / "strength.toml", stores, command, args.netlist, corner,
+                                   args.high * 1e-15, args.steps)
+    for store in stores:
+        print(f"study: {store.polarity} strike on {store.net} with {store.stored} stored: critical "
+              f"{store.critical * 1e15:.3f} fC, undriven {store.undriven[1] * 1e15:.3f} fC against "
+              f"C x dV {store.switching * 1e15:.3f} fC ({100 * store.scale_error:.1f}% apart), "
+              f"driven ratio {store.ratio:.2f}")
+    print(f"study: Q_strike {charge * 1e15:.4f} fC, written to {out / 'strength.toml'}")
+    return 0
+
+
+def signoff_bench(args, command):
+    """The seu and defects benches, fed by signoff's environment."""
+    if args.netlist:
+        raise runner.StudyError(f"{args.action} takes its netlist from signoff, not from the command line")
+    if not args.strength:
+        raise runner.StudyError("give the report that holds Q_strike with --strength")
+    corner, netlist, folder = bench.signoff_corner()
+    charge = strength.strike_charge_of(args.strength)
+    out = Path(args.out) if args.out else folder
+    out.mkdir(parents=True, exist_ok=True)
+    work = folder / "work"
+    if args.action == "seu":
+        print("\n".join(bench.seu(netlist, corner, work, args.jobs, charge, args.storage)))
+        return 0
+
+    area = args.area or lef_area(read(netlist).name)
+    study, figures = bench.defects(netlist, corner, work, args.jobs, charge, area, args.schematic)
+    runner.write_table(out / "defects.csv", study.production)
+    vulnerability.write_table(out / "strikes.csv", study)
+    vulnerability.write_summary(out / "strikes.toml", study, command,
+                                f"signoff's extraction of {study.production.cell}")
+    if args.committed:
+        differences = bench.table_differences(args.committed, out / "strikes.csv")
+        print("\n".join(f"differs from the committed table: {text}" for text in differences))
+        figures.append(("table_differences", len(differences)))
+    for cell in study.cells[1:]:
+        print(f"escape {cell.defect}: SEV {100 * cell.sev:.1f}%{', lost unstruck' if cell.lost else ''}")
+    print(f"ngspice CPU seconds: {study.cpu_seconds:.1f}")
+    print("\n".join(bench.figure_lines(figures)))
+    return 0
+
+
 def compare(args, corner, out, command):
     """Both strike methods side by side on the defect-free cell and the named or escaped defects."""
     netlist = read(args.netlist)
@@ -93,14 +143,15 @@ def compare(args, corner, out, command):
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m shade.study", description="defect study of a latch")
-    parser.add_argument("action", choices=["list", "test", "strike", "critical", "compare"])
-    parser.add_argument("netlist")
+    parser.add_argument("action", choices=["list", "test", "strike", "critical", "compare", "strength", "seu",
+                                           "defects"])
+    parser.add_argument("netlist", nargs="?", help="latch netlist; seu and defects take it from signoff")
     parser.add_argument("--schematic", help="CDL whose s terminal breaks a tie of the source rule")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--config", default=conditions.CONFIG)
     parser.add_argument("--out", help="folder of defects.csv and summary.toml")
     parser.add_argument("--work", help="run folders (default: OUT/work)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--only", action="append", help="one defect; repeat for more (default: all)")
     parser.add_argument("--charge", type=float, help="strike charge in fC")
     parser.add_argument("--strike-q", action="store_true", help="strike Q too, as in a hardened latch")
@@ -114,9 +165,17 @@ def main():
     parser.add_argument("--steps", type=int, default=10, help="bisection steps of the search")
     parser.add_argument("--switching", action="store_true",
                         help="also the charge that a slow ramp needs to switch Q, for a net with no driver in hold")
+    parser.add_argument("--storage", action="append", help="a storage net of the plain latch; repeat for more")
+    parser.add_argument("--strength", help="report that holds Q_strike, written by the strength action")
+    parser.add_argument("--committed", help="committed strike table that the defects bench must equal")
     args = parser.parse_args()
 
     try:
+        command = shlex.join(["python", "-m", "shade.study"] + sys.argv[1:])
+        if args.action in ("seu", "defects"):
+            return signoff_bench(args, command)
+        if not args.netlist:
+            raise runner.StudyError(f"{args.action} needs a netlist")
         if args.action == "list":
             netlist = read(args.netlist)
             schematic = read(args.schematic) if args.schematic else None
@@ -127,9 +186,10 @@ def main():
         out = Path(args.out or f"build/study/{read(args.netlist).name}")
         out.mkdir(parents=True, exist_ok=True)
         corner = corner_named(args.corner, args.config)
-        command = shlex.join(["python", "-m", "shade.study"] + sys.argv[1:])
         if args.action == "critical":
             return critical(args, corner, out)
+        if args.action == "strength":
+            return measure_strength(args, corner, out, command)
         if args.action in ("strike", "compare"):
             if args.charge is None:
                 raise runner.StudyError("give the strike charge with --charge")

@@ -98,6 +98,11 @@ def check_ports(netlist):
         raise ProductionError(f"{netlist.origin}: ports {' '.join(netlist.ports)}, a latch has {' '.join(PORTS)}")
 
 
+def seed_lines(corner):
+    """The study's seed, unless signoff's model lines set their own; ngspice rejects a second."""
+    return [] if corner.models else [f".option seed={SEED}"]
+
+
 def bench_deck(netlist, netlist_path, corner, sequence=None):
     """The test bench of one latch netlist, writing Q to q.txt."""
     check_ports(netlist)
@@ -106,7 +111,7 @@ def bench_deck(netlist, netlist_path, corner, sequence=None):
     step = STEP_NS / 5
     return "\n".join([
         deck.header(f"{netlist.name} production test", corner, netlist_path),
-        f".option seed={SEED}",
+        *seed_lines(corner),
         f"vsupply supply 0 {corner.vdd:g}",
         f"rsupply supply vdd {RAIL_OHMS:g}",
         f"rground vss 0 {RAIL_OHMS:g}",

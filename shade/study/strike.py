@@ -123,7 +123,7 @@ def common(netlist, netlist_path, corner, title, options=None):
     return [
         deck.header(title, corner, netlist_path),
         *([f".option {options}"] if options else []),
-        f".option seed={production.SEED}",
+        *production.seed_lines(corner),
         f"vsupply supply 0 {corner.vdd:g}",
         f"rsupply supply vdd {production.RAIL_OHMS:g}",
         f"rground vss 0 {production.RAIL_OHMS:g}",
@@ -366,6 +366,7 @@ class StateOutcome:
     lost:     bool          # the unstruck run ends wrong
     judged:   list
     repeated: list = field(default_factory=list)    # stalled strikes made again with the fine pulse
+    settled:  dict = field(default_factory=dict)    # net voltages before the strikes, from the fast method
 
 
 def judge(stored, strikes, vdd):
@@ -457,10 +458,15 @@ class FastTask:
     def stored(self):
         return self.written[-1]
 
-    def settle(self, program):
+    def place(self):
+        """The run folder with the task's netlist in it."""
         folder = Path(self.folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "latch.spice").write_text(self.text)
+        return folder
+
+    def settle(self, program):
+        folder = self.place()
         nets = saved_nets(self.netlist, self.defect)
         settle = folder / "settle"
         run(Task(settle, settle_deck(self.netlist, folder / "latch.spice", self.corner, self.written, nets,
@@ -496,7 +502,10 @@ class FastTask:
         return outcome
 
     def perform(self, program):
-        return self.strike(program, self.settle(program), self.faults, self.charge)
+        settled = self.settle(program)
+        outcome = self.strike(program, settled, self.faults, self.charge)
+        outcome.settled = settled
+        return outcome
 
 
 @dataclass
