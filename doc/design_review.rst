@@ -33,8 +33,8 @@ against the budgets.
      - A fault is a net and a polarity, struck in both stored states, and upsets when either state
        does (shade33 library architecture, section 7.3). The locked row strike_dlat binds the strike
        strength instead, and the SEV of the plain latch is recorded without a bound.
-     - shade33:spec:strike_dlat at tt, ss and ff. tests/test_study_strike.py,
-       test_fault_counts_when_either_state_is_upset, checks the counting, and the tiny latch's strike
+     - shade33:spec:strike_dlat, met at tt, ss and ff by the bench seu_dlat (doc/study.rst, section
+       13). tests/test_study_strike.py, test_fault_counts_when_either_state_is_upset, checks the counting, and the tiny latch's strike
        study in tests/test_study_tiny_strikes.py gives 2 of 6 faults where counting per state gives 2
        of 12.
    * - 2
@@ -66,10 +66,9 @@ against the budgets.
      - The DC rows are stretch rows that are printed and gate nothing. The deliberate test bug that drops
        the internal-to-external bridges is caught by exact figures, the defect count of the plain
        latch (47, or 22 with the bug) and the hand-checked tiny netlist.
-     - The command fault drop_external_bridges_tiny of signoff/shade33.toml, which makes
-       tests/test_study_tiny.py fail. shade33:spec:defects_dlat and
-       study:fault_drop_external_bridges stand for the [[fault]] against spec:defects_dlat. The stretch row dc_dlat
-       is printed.
+     - Two faults of signoff/shade33.toml plant the same patch. drop_external_bridges_tiny makes
+       tests/test_study_tiny.py fail, and drop_external_bridges makes shade33:spec:defects_dlat fail
+       with 22 defects. The stretch row dc_dlat is printed, 65.96% against 85%.
    * - 5
      - NWell encloses the ntap by only 0.47 um (R1, R2, R3)
      - The ntap reaches 0.15 um past the top edge. A probe slice whose NWell stopped 0.62 um past the
@@ -214,8 +213,9 @@ of the plan, section 5, are listed in the table below.
      - The charge scale is checked on a node with no restoring driver, within 10%, and driven nodes
        report the ratio. The plain latch's keeper sizing sets Q_strike and is stated.
      - tests/test_study_strike.py, test_undriven_critical_charge_equals_the_switching_charge, on the
-       tiny latch's store. shade33:spec:strike_dlat and study:make_study, whose plain-latch run states
-       Q_strike and the ratio on its driven nodes.
+       tiny latch's store, and the strength run of the plain latch, doc/study/shade33_dlat_1/strength.toml,
+       which checks both storage nodes with their drivers cut and states Q_strike and the driven ratios
+       (doc/study.rst, section 12). tests/test_study_bench.py repeats the search that sets Q_strike.
    * - T3
      - Study cost projected from the reference's defect counts
      - The planned TMR latch has 48 FETs and 23 internal nets, so 416 defects and not 216.

@@ -6,7 +6,9 @@ This document describes the study of production defects in the shade33 latches a
 computes it. The figures follow the first reference document, The Impact of Production Defects on the
 Soft-Error Tolerance of Hardened Latches, sections 3 and 4, and the plan, shade33 library architecture,
 section 7. It covers the defect set, the production test and the defect coverage DC, then the strike
-bench and the figures SEV, PTVF and SEV_eff, each proved on a hand-worked tiny latch.
+bench and the figures SEV, PTVF and SEV_eff, each proved on a hand-worked tiny latch. It ends with the
+strike charge that the plain latch sets for every latch, the sign-off benches and the plain latch's
+study.
 
 
 1. Defect set
@@ -430,8 +432,8 @@ latch at tt. It found the 47 defects of the plan and detected 31 of them, a DC o
 stretch bar of 85%. The 16 escapes are the source opens of the two transmission-gate devices and of the
 four keeper devices, the bridges from stack_p to gate_n, to stack_n and to every port, the bridges from
 stack_n to GATE and to VSS, and the bridge from store to Q, two nets that carry the same level. Each
-escape was wrong for at most 1.26 ns. The plain latch's committed defect table and its sign-off row come
-with its own study.
+escape was wrong for at most 1.26 ns. Section 14 gives the plain latch's committed tables and the
+reasons for its escapes.
 
 One ngspice run of the test took 1.39 s of CPU for the tiny latch and 1.66 s for the extracted plain
 latch, each alone on this machine. The whole runs took 29.1 CPU s for the tiny latch's 27 runs and
@@ -743,7 +745,8 @@ Each fast method repeated one stalled strike with the 200-point pulse. The plain
 charges from ``python -m shade.study critical build/extracted/shade33_dlat_1.spice --high 150 --steps
 12`` at commit f3b6387 are 32.30 fC (store, negative, 1 stored), 35.82 fC (store, positive, 0 stored),
 54.93 fC (store_n, positive, 1 stored) and 56.21 fC (store_n, negative, 0 stored). Twice the largest
-is 112.4 fC, so the sample's 112.5 fC is the plan's strike charge to within 0.1%.
+is 112.4 fC, so the sample's 112.5 fC is the plan's strike charge to within 0.1%. Section 12 gives the
+committed values.
 
 The projected cost of the study of each latch of the plan is given in the table below. It strikes every
 defect, an upper bound, since only escapes are struck. Each verdict costs the measured 0.142 or 1.463
@@ -790,19 +793,299 @@ is drawn. The mismatch repeat is 30 times the study.
      - 70
 
 
-12. Limits
+12. Strike strength
+===================
+
+The strike charge of every latch of the study comes from the plain latch shade33_dlat_1. Its store is
+written through a transmission gate of MN1 (0.74/0.45 um) and MP1 (1.48/0.45 um) and held by a clocked
+keeper. The keeper's data devices MN3 and MP3 and its clocked devices MN4 and MP4 have the widths of the
+inverters, 0.74 um for the NMOS and 1.48 um for the PMOS, all at the least thick-oxide length of
+0.45 um. The forward inverter MN2 and MP2 drives store_n with the same sizes. A stronger keeper would
+raise the critical charge of the store, and with it the strike for every latch.
+
+``python -m shade.study strength build/extracted/shade33_dlat_1.spice --storage store --storage store_n
+--steps 12 --high 200 --out doc/study/shade33_dlat_1`` at commit 531e297 wrote the committed report
+doc/study/shade33_dlat_1/strength.toml. It runs on the netlist of ``signoff extract`` at tt. For each
+storage node and stored value, it takes the polarity that pushes the settled node toward the other
+rail and finds the critical charge by 12 bisection steps between 0 and 200 fC, a bracket of 0.049 fC.
+It then cuts every channel that reaches the node at its far end through 1e15 Ohm, so that the node
+keeps its junctions, its gate loads and its wiring but no transistor can restore it. From the driven
+cell's settled voltages it finds the critical charge of the undriven node again, and forces a 200 ns
+ramp onto it to measure the charge C x dV that brings Q to VDD/2. The report fails when the undriven
+critical charge lies more than 10% from that charge. The results are given in the table below, where C
+is the ramp charge over the voltage step dV from the settled level to the switching point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 12 14 10 11 14 14
+
+   * - Node, stored value
+     - Polarity
+     - Critical charge, fC
+     - Switching point, V
+     - C, fF
+     - C x dV, fC
+     - Undriven critical charge, fC
+     - Critical charge over C x dV
+   * - store, 0
+     - positive
+     - 35.84
+     - 1.519
+     - 11.38
+     - 17.28
+     - 16.94
+     - 2.07
+   * - store, 1
+     - negative
+     - 32.28
+     - 1.477
+     - 11.20
+     - 20.41
+     - 19.97
+     - 1.58
+   * - store_n, 0
+     - negative
+     - 56.20
+     - 1.475
+     - 14.11
+     - 25.75
+     - 25.44
+     - 2.18
+   * - store_n, 1
+     - positive
+     - 54.93
+     - 1.508
+     - 16.41
+     - 24.74
+     - 24.46
+     - 2.22
+
+The undriven critical charges lie 1.2% to 2.3% below C x dV, so the bench's charge scale holds. On the
+driven nodes the restoring transistor supplies charge during the strike, and the critical charge is 1.6
+to 2.2 times C x dV. store_n needs more charge than store because one device of the forward inverter
+restores it, while the store is restored through two keeper devices in series, and because store_n
+also carries the gates of the keeper and of the output inverter. The largest critical charge is
+56.20 fC, so Q_strike is 112.40 fC.
+
+The capacitance of store_n can be checked by hand from the extracted netlist and the kit's model
+parameters. Its wiring capacitors add to 2.59 fF, of which 1.03 fF couples it to the store. Its four
+gate loads, MN3, MP3, MN5 and MP5, have 2.0 um2 of thick oxide at 4.65 fF/um2 for the NMOS (7.43 nm)
+and 4.97 fF/um2 for the PMOS (6.95 nm), 9.7 fF in all. The drains of MN2 and MP2 add about 0.9 fF of
+junction at zero bias. The sum, 13.2 fF, lies 6% below the 14.1 fF that the ramp gives for stored 0,
+and times the step of 1.83 V it gives 24.1 fC against 25.75 fC.
+
+
+13. Sign-off benches
+====================
+
+Two benches of signoff/shade33.toml run the plain latch's study on the netlist that signoff extracts,
+with the models, temperature and supply that signoff gives each corner. Both read Q_strike from
+doc/study/shade33_dlat_1/strength.toml and fail when it is not twice the largest critical charge
+listed there. ``signoff sim signoff/shade33.toml seu_dlat`` runs the first by itself, and the same form
+runs the second.
+
+seu_dlat runs at tt, ss and ff. It strikes the defect-free latch by the fast method on each of its five
+internal nets with both polarities, in both stored values. storage_upset_pct is the share of upsets
+among the four strikes of the upsetting polarity on store and store_n, one for each node and stored
+value, with the polarity taken from the settled voltage. The locked row strike_dlat requires 100% at
+every corner. The bench also prints sev_pct over the ten faults, the count of strikes whose 2 ns and
+settled verdicts differ, the strike count and the count of repeated strikes. The figures of
+``signoff sim signoff/shade33.toml seu_dlat`` at commit 4293d0e are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 12 18 14 20
+
+   * - Corner
+     - storage_upset_pct
+     - sev_pct
+     - differing_at_2ns
+     - strike_count
+     - ngspice CPU s
+   * - tt, 3.3 V, 25 C
+     - 100
+     - 50
+     - 0
+     - 20
+     - 3.8
+   * - ss, 3.0 V, 125 C
+     - 100
+     - 50
+     - 0
+     - 20
+     - 3.8
+   * - ff, 3.6 V, -40 C
+     - 100
+     - 50
+     - 0
+     - 20
+     - 3.8
+
+At every corner the strikes on store and store_n upset the latch in both polarities, as does the
+negative strike on gate_n, which opens the transmission gate while D is at the opposite level. The
+positive strike on gate_n pushes a high node further up. The stack nodes stack_n and stack_p are held
+at their rails in hold by the clocked keeper devices MN4 and MP4, which are on, and neither polarity
+upsets through them.
+
+defects_dlat runs at tt. It makes the production test of the 47 defects, strikes the defect-free cell
+and every escape, and prints defect_count, the detected count, dc_pct, sev_pct, ptvf_pct, sev_eff_pct,
+the escape count, the count that lose their state unstruck, the differing count and the strike count.
+It writes defects.csv, strikes.csv and strikes.toml into its run folder, and prints table_differences,
+the count of defects whose row differs from the committed doc/study/shade33_dlat_1/strikes.csv. The
+locked row defects_dlat requires exactly 47 defects, the project's row table_dlat requires no
+difference, and the stretch row dc_dlat is printed. The fault drop_external_bridges plants
+tests/faults/drop_external_bridges.patch, which drops the 25 bridges to the ports, and
+spec:defects_dlat must then fail.
+
+The committed tables come from ``signoff sim signoff/shade33.toml defects_dlat`` at commit 531e297,
+copied from its run folder, and a second run on the same commit with the tables in place found no
+difference. To renew them,
+the three files of build/signoff/shade33.sim.defects_dlat/spec/defects_dlat/tt are copied to
+doc/study/shade33_dlat_1 after such a run. The run took 127 to 141 ngspice CPU s on this machine.
+
+
+14. The plain latch
+===================
+
+The summary of the committed run, doc/study/shade33_dlat_1/strikes.toml, is given in the table below
+beside the standard latch of the first reference document, Tables 2 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Latch
+     - DC
+     - SEV
+     - PTVF
+     - SEV_eff
+   * - shade33_dlat_1, tt
+     - 65.96%
+     - 50.00%
+     - 61.88%
+     - 50.00%
+   * - Standard latch of the first reference document
+     - 89.4%
+     - 80.0%
+     - 100.0%
+     - not given
+
+The test detects 31 of the 47 defects. The stretch bar of dc_dlat is 85%, so the latch stands 19.04
+points short of it. The 16 escapes, their longest wrong time in the test and their SEV are given in
+the table below, from doc/study/shade33_dlat_1/defects.csv and strikes.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 34
+
+   * - Escape
+     - Longest wrong, ns
+     - SEV
+     - Why the test misses it
+   * - open:nmos:GATE:store:D
+     - 1.260
+     - 50%
+     - MP1 still passes both levels, more slowly
+   * - open:pmos:gate_n:store:D
+     - 0.329
+     - 40%
+     - MN1 still passes both levels
+   * - open:nmos:gate_n:VSS:stack_n
+     - 0.219
+     - 60%
+     - keeper open, and the test never disturbs a held store
+   * - open:nmos:store_n:stack_n:store
+     - 0.218
+     - 40%
+     - keeper open
+   * - open:pmos:GATE:VDD:stack_p
+     - 0.219
+     - 60%
+     - keeper open
+   * - open:pmos:store_n:stack_p:store
+     - 0.219
+     - 50%
+     - keeper open
+   * - bridge:gate_n:stack_p
+     - 0.216
+     - 60%
+     - gate_n is high in hold and holds stack_p where MP4 does
+   * - bridge:stack_n:stack_p
+     - 0.221
+     - 90%
+     - MN4 and MP4 fight through it in hold, which weakens the keeper, but the store keeps its level
+   * - bridge:stack_n:GATE
+     - 0.216
+     - 50%
+     - GATE is low in hold and holds stack_n where MN4 does
+   * - bridge:stack_n:VSS
+     - 0.380
+     - 50%
+     - it bypasses MN4, and the transmission gate outdrives the keeper
+   * - bridge:stack_p:Q
+     - 0.247
+     - 50%
+     - Q carries the store's level, so MP3 passes the store's own level
+   * - bridge:stack_p:D
+     - 0.221
+     - 100%, lost
+     - the store decays slowly through MP3
+   * - bridge:stack_p:GATE
+     - 0.309
+     - 100%, lost
+     - the store decays slowly through MP3
+   * - bridge:stack_p:VDD
+     - 0.309
+     - 50%
+     - it bypasses MP4
+   * - bridge:stack_p:VSS
+     - 0.216
+     - 100%, lost
+     - the store decays slowly through MP3
+   * - bridge:store:Q
+     - 0.274
+     - 40%
+     - store and Q carry the same level
+
+Three escapes lose their state unstruck. Each ties stack_p low in hold, through D at the opposite
+level, through GATE or to VSS, so the keeper's PMOS MP3 draws a held 1 on the store toward 0. The
+production test holds each value for 10 ns and sees Q wrong for at most 0.31 ns, while the 1 us settle
+before each strike lets the store fall through the switching point. These three cells count as SEV 1.
+
+The escapes' SEV lies between 40% and 100%, and the mean over the 16 is the PTVF of 61.88%. Three
+escapes have a lower SEV than the defect-free cell's 50%. With MN3 open, a positive strike on store_n
+no longer pulls the store down through the keeper. With MP1 open, a negative strike on gate_n turns on
+only the open side of the transmission gate, and with the store bridged to Q, the output inverter holds
+the store through 1 Ohm, so in both cases that strike no longer writes D. Other escapes, such as MN4 or
+MP4 open, let a strike on a stack node reach the store, which the conducting clocked device prevents in
+the defect-free cell. The product quality is 0.9999999 at 1 defect per cm2 and 31.05 um2,
+so SEV_eff equals SEV to the fourth decimal.
+
+The plain latch differs from the reference's standard latch in technology, supply and strike. The
+reference uses a 16 nm predictive model at 0.7 V without parasitics and strikes with 0.1 mA for 5 ps,
+while this latch is a thick-oxide 3.3 V cell on its extracted netlist, struck with twice its own
+largest critical charge. The reference's text gives no netlist of its standard latch, so the topologies
+are not compared. In this latch the clocked keeper devices sit on the rail side and hold the stack nodes
+at the rails in hold, which takes four of the ten faults out of the SEV and leaves the keeper's opens
+and stack bridges invisible to a test that never disturbs a held store. Both counts are the
+reference's, 47 defects from 12 FETs and 5 internal nets.
+
+
+15. Limits
 ==========
 
-The test and the strikes run at tt only, and Q drives a fixed 10 fF. A level between the rails counts
+The production test and the defect study run at tt only, and the strike bench of the defect-free plain
+latch runs at tt, ss and ff with the strike charge found at tt. Q drives a fixed 10 fF. A level between the rails counts
 by its side of VDD/2, so a defect that holds Q near 1.65 V is judged by a margin of millivolts. The test
 never disturbs a held store, so defects that change only the keeper, such as its four source opens,
 escape it.
 
 The bench reads Q only. The stores of a hardened latch, which the plan counts apart as hidden errors,
 are not read yet, and the pending row study:hidden_stores stands for them. The charge scale is checked
-on the tiny latch's undriven store only. The ratio on the plain latch's driven nodes and the plan's
-strike charge belong to the plain latch's study, and the 112.5 fC of section 11 is the value measured
-in this part.
+on undriven nodes made by cutting the drivers of a copy of the netlist, so the cut devices' far
+diffusions, which move with the node while a cut device conducts, are left out of its capacitance.
+Q_strike holds while the plain latch's layout and keeper stay as they are. A change to either needs a
+new strength run, and tests/test_study_bench.py repeats the search that sets it and compares.
 
 The fast method's shortcuts were compared with the literal method on the plain latch at tt only, with
 one strike charge. The hardened latches must repeat the comparison on a sample of their own, since a

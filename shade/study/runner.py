@@ -105,7 +105,8 @@ def production_test(netlist_path, corner, work, jobs, schematic_path=None, only=
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         return "none, not a git checkout"
     return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")

@@ -175,6 +175,10 @@ def write_report(path, stores, command, netlist_path, corner, high, steps):
     return charge
 
 
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def strike_charge_of(path):
     """Q_strike in C from a committed report."""
     try:
@@ -182,11 +186,14 @@ def strike_charge_of(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise runner.StudyError(f"cannot read {path}: {error}") from error
     value = report.get("q_strike_fc")
-    if not isinstance(value, float) or not math.isfinite(value) or not value > 0:
+    if not number(value) or not value > 0:
         raise runner.StudyError(f"{path} gives no positive q_strike_fc")
-    critical = [store.get("critical_fc") for store in report.get("store", [])]
-    if not critical or any(not isinstance(value, float) for value in critical):
-        raise runner.StudyError(f"{path} lists no critical charge")
+    stores = report.get("store", [])
+    if not isinstance(stores, list) or any(not isinstance(store, dict) for store in stores):
+        raise runner.StudyError(f"{path}: the stores must be [[store]] tables")
+    critical = [store.get("critical_fc") for store in stores]
+    if not critical or any(not number(charge) or not charge > 0 for charge in critical):
+        raise runner.StudyError(f"{path} lists no positive critical charge")
     if not math.isclose(value, 2 * max(critical), rel_tol=1e-4):
         raise runner.StudyError(f"{path}: q_strike_fc {value} is not twice the largest critical charge")
     return value * 1e-15

@@ -28,6 +28,8 @@ The commands run from the repository root. They are listed in the table below.
 | `python -m shade.study strike NETLIST --charge FC` | Runs the production test, then strikes the defect-free cell and every escaped defect, and writes SEV, PTVF and SEV_eff with their table into build/study. |
 | `python -m shade.study critical NETLIST --net NET --polarity P --stored S` | Finds the critical charge of one fault by bisection. |
 | `python -m shade.study compare NETLIST --charge FC` | Runs the literal and the fast strike methods side by side and reports their CPU time a verdict and every verdict that differs. |
+| `python -m shade.study strength NETLIST --storage NET --storage NET` | Finds the critical charge of each storage node in both stored values, driven and with its drivers cut, and writes Q_strike with the charge-scale check into strength.toml. |
+| `signoff sim signoff/shade33.toml seu_dlat` | Runs the plain latch's strike bench at tt, ss and ff on the extracted netlist. The bench defects_dlat runs the same way at tt and leaves the tables that doc/study/shade33_dlat_1 holds in its run folder. |
 
 The venv is made with the machine's python3 and is rebuilt only when pyproject.toml changes. `make test`
 runs the unit tests alone. Some of them read build/extracted, lib/ and verilog/, so they follow `make`.
