@@ -10,7 +10,6 @@ from pathlib import Path
 
 from shade.characterise.deck import Corner
 from shade.study import runner, strike, vulnerability
-from shade.study.defects import inject
 from shade.study.netlist import read
 from shade.study.strength import upsetting
 
@@ -73,7 +72,7 @@ def seu(netlist_path, corner, work, jobs, charge, storage):
     if not storage or any(net not in netlist.internal for net in storage):
         raise runner.StudyError(f"the storage nets {storage} must be internal nets of {netlist.name}")
     nets = strike.struck_nets(netlist)
-    cells = [("none", None, inject(netlist))]
+    cells = vulnerability.cells_of(netlist, [], set())
     found, cpu, count = vulnerability.strike_cells(netlist, cells, corner, work, jobs, nets, charge)
     free = found[0]
     if free.lost:

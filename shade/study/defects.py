@@ -84,6 +84,25 @@ def simulated(netlist, lines):
     return lines
 
 
+def retarget(lines, device, terminal, net, new):
+    """Moves a device's drain or source from its net to a new one; False where it is not on that net."""
+    fields = lines[device.line].split()
+    position = 1 if terminal == "drain" else 3
+    if fields[position] != net:
+        return False
+    fields[position] = new
+    lines[device.line] = " ".join(fields)
+    return True
+
+
+def with_resistors(netlist, lines, resistors):
+    """The lines for ngspice, with resistors added inside the subcircuit."""
+    ends = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
+    lines = simulated(netlist, lines)
+    lines[ends[0]:ends[0]] = resistors
+    return "\n".join(lines) + "\n"
+
+
 def inject(netlist, defect=None):
     """The netlist's text for ngspice, with one defect added or none."""
     if defect is None:
@@ -97,12 +116,8 @@ def inject(netlist, defect=None):
     lines = list(netlist.lines)
     if defect.kind == "open":
         device = netlist.device(defect.device)
-        fields = lines[device.line].split()
-        position = 1 if defect.terminal == "drain" else 3
-        if fields[position] != defect.nets[0]:
+        if not retarget(lines, device, defect.terminal, defect.nets[0], OPEN_NET):
             raise NetlistError(f"{defect.name} does not fit device {device.name}")
-        fields[position] = OPEN_NET
-        lines[device.line] = " ".join(fields)
         resistor = f"{RESISTOR} {defect.nets[0]} {OPEN_NET} {OPEN_OHMS:g}"
     elif defect.kind == "bridge":
         missing = [net for net in defect.nets if net not in netlist.nets]
@@ -112,7 +127,4 @@ def inject(netlist, defect=None):
     else:
         raise NetlistError(f"unknown defect kind {defect.kind}")
 
-    ends = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
-    lines = simulated(netlist, lines)
-    lines.insert(ends[0], resistor)
-    return "\n".join(lines) + "\n"
+    return with_resistors(netlist, lines, [resistor])

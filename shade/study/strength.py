@@ -10,7 +10,7 @@ from pathlib import Path
 from shade.characterise.run import run_all
 from shade.study import runner, strike
 from shade.study.vulnerability import STORED
-from shade.study.defects import inject, simulated
+from shade.study.defects import inject, retarget, with_resistors
 
 CUT_OHMS        = 1e15     # against 1e-15 S of gmin, so the cut carries no more than a junction
 SCALE_TOLERANCE = 0.10
@@ -44,23 +44,16 @@ def undriven(netlist, net):
         ends = (device.drain, device.source)
         if ends.count(net) != 1:
             continue
-        far = device.source if device.drain == net else device.drain
+        terminal, far = ("source", device.source) if device.drain == net else ("drain", device.drain)
         cut = f"cut{len(resistors)}"
         if cut in taken:
             raise runner.StudyError(f"{netlist.origin}: the net {cut} is already used")
-        fields = lines[device.line].split()
-        position = 3 if device.drain == net else 1
-        if fields[position] != far:
+        if not retarget(lines, device, terminal, far, cut):
             raise runner.StudyError(f"{netlist.origin}: cannot cut device {device.name}")
-        fields[position] = cut
-        lines[device.line] = " ".join(fields)
         resistors.append(f"Rcut{len(resistors)} {far} {cut} {CUT_OHMS:g}")
     if not resistors:
         raise runner.StudyError(f"{netlist.origin}: no channel reaches {net}")
-    ends = [index for index, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
-    lines = simulated(netlist, lines)
-    lines[ends[0]:ends[0]] = resistors
-    return "\n".join(lines) + "\n"
+    return with_resistors(netlist, lines, resistors)
 
 
 def charge_scale(critical, switching, tolerance=SCALE_TOLERANCE):
