@@ -19,8 +19,11 @@ FLOW_PLATFORM := build/platform
 BLOCK         := build/block
 FLOW_WORK     := $(BLOCK)/flow
 FLOW_OUT      := $(FLOW_WORK)/results/shade33/island_ctrl/base
+FLOW_REPORTS  := $(FLOW_WORK)/reports/shade33/island_ctrl/base
+ISLAND        := block/island_ctrl
 
-.PHONY: all gds lef extract lib verilog views-update lef-update platform block test study-tiny check clean
+.PHONY: all gds lef extract lib verilog views-update lef-update platform block block-timing gatesim register \
+	test study-tiny check clean
 
 all: lef lib verilog
 
@@ -68,7 +71,7 @@ views-update: lef lib verilog
 platform: lef
 	rm -rf $(FLOW_PLATFORM)
 	mkdir -p $(FLOW_PLATFORM)
-	cp block/platform/config.mk block/platform/*.tcl $(FLOW_PLATFORM)/
+	cp block/platform/config.mk block/platform/*.tcl block/platform/*.v $(FLOW_PLATFORM)/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(FLOW_PLATFORM)/
 	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,sg13g2.lyp sg13g2.map setRC.tcl) $(FLOW_PLATFORM)/
 	sed 's|<map-file>sg13g2.map</map-file>|<map-file>$(abspath $(FLOW_PLATFORM))/sg13g2.map</map-file>|' \
@@ -83,7 +86,26 @@ block: platform lib
 	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(abspath block/island_ctrl/config.mk) \
 		PLATFORM_DIR=$(abspath $(FLOW_PLATFORM)) NUM_CORES=$(JOBS) FLOW_HOME=$(FLOW_HOME)
-	cp $(FLOW_OUT)/6_final.odb $(FLOW_OUT)/6_final.gds $(BLOCK)/
+	cp $(FLOW_OUT)/6_final.odb $(FLOW_OUT)/6_final.gds $(FLOW_OUT)/6_final.v $(BLOCK)/
+
+# These read the block that make block built last and build nothing.
+block-timing: $(VENV)
+	$(PYTHON) -m shade.margin $(FLOW_REPORTS)/setup_paths_slow.rpt $(FLOW_REPORTS)/setup_paths_fast.rpt \
+		--period $(FLOW_REPORTS)/least_period_slow.rpt
+	cat $(FLOW_REPORTS)/clock_tree_slow.rpt
+
+# Random inputs favour a running island, so that the sequencer reaches
+# every state. The period is the SDC's.
+gatesim: $(VENV)
+	$(PYTHON) -m shade.gatesim --netlist $(BLOCK)/6_final.v --rtl $(ISLAND)/island_ctrl.v --models $(VERILOG) \
+		--top island_ctrl --clock clock --reset reset --strobe strobe \
+		--period-ps $$(tclsh block/platform/clock_period.tcl $(ISLAND)/island_ctrl.sdc) \
+		--cycles 10000 --seed 1 --bias reset=0.02 --bias enable=0.95 --bias fault_n=0.98
+
+register: $(VENV)
+	$(PYTHON) -m shade.register --map block/platform/cells_register.v \
+		--liberty tt=$(LIB)/shade33_tt_3p30V_25C.lib --liberty ss=$(LIB)/shade33_ss_3p00V_125C.lib \
+		--liberty ff=$(LIB)/shade33_ff_3p60V_m40C.lib
 
 # ---------------------------------------------------------------- checks
 
@@ -97,6 +119,7 @@ study-tiny: $(VENV)
 # the views are written.
 check: all block
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory block-timing gatesim register
 	@if [ -f $(PENDING) ]; then \
 		echo; \
 		echo "Open items in $(PENDING)"; \

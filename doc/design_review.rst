@@ -250,3 +250,44 @@ of the plan, section 5, are listed in the table below.
        a stated sample, and the mismatch repeat as batch tasks.
      - doc/study.rst, section 11, which compares the literal and the fast method on 340 strikes of the
        plain latch. study:make_study stands for the mismatch repeat.
+
+
+4. Review of the register map, the constraint criteria and the hardened latches' work
+=====================================================================================
+
+One reviewer read the plan's sections 4 to 6 and the work items drafted from them, and probed them with
+ngspice, Yosys, iverilog and OpenSTA on the extracted plain latch. The two findings of shade33 design
+review of the plan, section 6, that concern the routed block's registers are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - A register with an asynchronous reset cannot be built from latches
+     - Yosys stops on ``always @(posedge clk or negedge rst_n)`` with "dffs with async set or reset
+       are not supported", because the flow legalises registers to the map file's cells only.
+     - medium
+     - block/platform/check_registers.tcl runs in the flow's synthesis before any mapping. It stops
+       on every register with an asynchronous set, reset or load, names each register and says that
+       the library has no resettable latch.
+     - tests/test_platform.py, test_asynchronous_reset_stops_synthesis, which runs the flow's
+       synthesis on tests/cases/registers/cleared.v and requires the message naming cleared/count.
+   * - R4
+     - The latch-pair register has a hold time at its clock pin
+     - The master closes one inverter delay after the clock rises. Inputs changed on the rising edge
+       gave 100 mismatches in 197 cycles in a gate-level run, and OpenSTA gave -0.03 ns of hold slack
+       at ss with an input delay of 0.
+     - medium
+     - ``make register`` states the register's setup and hold at its clock pin at tt, ss and ff
+       (doc/block.rst, section 3). island_ctrl.sdc sets a least input delay above the largest hold,
+       and the gate-level testbench changes its inputs on the falling clock edge.
+     - tests/test_register.py, which checks the hold at tt against a hand calculation from the
+       Liberty tables, and ``make gatesim``, which compares the routed netlist with the RTL over 10,000
+       clock cycles in ``make check``.

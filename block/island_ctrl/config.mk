@@ -15,8 +15,8 @@ export SDC_FILE      = $(BLOCK_DIR)island_ctrl.sdc
 # Both corners lie on a whole slice pitch in x, so every pin landing meets a
 # Metal2 track. In y the core starts on a whole row, where the floorplan
 # would snap it, and on the 0.42 um grid of the horizontal layers.
-export DIE_AREA  = 0 0 71.52 69.30
-export CORE_AREA = 10.08 9.24 61.44 60.06
+export DIE_AREA  = 0 0 90.24 87.78
+export CORE_AREA = 10.08 9.24 80.16 78.54
 
 # ---------------------------------------------------------------- place
 

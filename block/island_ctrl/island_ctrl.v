@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 
 module island_ctrl (
+    input  wire       clock,
+    input  wire       reset,
     input  wire [2:0] mode,
     input  wire       enable,
     input  wire       fault_n,
@@ -16,7 +18,10 @@ module island_ctrl (
     output wire       parity,
     output wire       awake,
     output wire [3:0] revision,
-    output wire [1:0] status
+    output wire [1:0] status,
+    output wire       ready,
+    output wire       tripped,
+    output reg  [2:0] alarm_count
 );
 
     // ------------------------------------------------------------ library cells by name
@@ -46,12 +51,69 @@ module island_ctrl (
     assign parity = ^{mode, level, limit};
     assign awake  = wake_buffered & ~blocked;
 
-    // ------------------------------------------------------------ status register
+    // ------------------------------------------------------------ status latches
 
     // Latches are named here, as synthesis would infer none of the hardened
     // ones. They follow over and alarm while strobe is high and hold them
     // for the controller while it is low.
     shade33_dlat_1  status_over  (.D(over),  .GATE(strobe), .Q(status[0]));
     shade33_dlat_1  status_alarm (.D(alarm), .GATE(strobe), .Q(status[1]));
+
+    // ------------------------------------------------------------ sequencer
+
+    // The island is charged for sixteen clock cycles before it is reported
+    // ready. A fault trips it, and it stays tripped until enable falls.
+    localparam [1:0] OFF     = 2'd0;
+    localparam [1:0] CHARGE  = 2'd1;
+    localparam [1:0] ON      = 2'd2;
+    localparam [1:0] TRIPPED = 2'd3;
+
+    reg [1:0] state;
+    reg [3:0] charge_time;
+
+    always @(posedge clock) begin
+        if (reset) begin
+            state       <= OFF;
+            charge_time <= 4'd0;
+        end else begin
+            case (state)
+                OFF:
+                    if (enable && fault_n) begin
+                        state       <= CHARGE;
+                        charge_time <= 4'd0;
+                    end
+                CHARGE:
+                    if (!fault_n)
+                        state <= TRIPPED;
+                    else if (!enable)
+                        state <= OFF;
+                    else if (charge_time == 4'd15)
+                        state <= ON;
+                    else
+                        charge_time <= charge_time + 4'd1;
+                ON:
+                    if (!fault_n)
+                        state <= TRIPPED;
+                    else if (!enable)
+                        state <= OFF;
+                TRIPPED:
+                    if (!enable)
+                        state <= OFF;
+            endcase
+        end
+    end
+
+    assign ready   = state == ON;
+    assign tripped = state == TRIPPED;
+
+    // ------------------------------------------------------------ alarm counter
+
+    // Cycles with alarm asserted, held at seven until reset
+    always @(posedge clock) begin
+        if (reset)
+            alarm_count <= 3'd0;
+        else if (alarm && alarm_count != 3'd7)
+            alarm_count <= alarm_count + 3'd1;
+    end
 
 endmodule

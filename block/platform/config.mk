@@ -34,10 +34,22 @@ export MIN_BUF_CELL_AND_PORTS = shade33_buf_1 A X
 export ABC_DRIVER_CELL     = shade33_buf_1
 export ABC_LOAD_IN_FF      = 5.0
 
+# ---------------------------------------------------------------- registers
+
+# The library has no flip-flop, so every register becomes a pair of latches,
+# and RTL with an asynchronous set or reset stops in synthesis.
+export DFF_MAP_FILE           = $(PLATFORM_DIR)/cells_register.v
+export SYNTH_CANONICALIZE_TCL = $(PLATFORM_DIR)/check_registers.tcl
+
+# ---------------------------------------------------------------- synthesis period
+
+# ABC maps to the least clock period of the design's SDC. A period that is
+# missing or empty stops the flow, because ABC would map with no target.
 ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
-  ifneq ($(wildcard $(SDC_FILE)),)
-    export ABC_CLOCK_PERIOD_IN_PS ?= $(shell sed -nE "s/^set clock_period (.+)/\1/p" $(SDC_FILE) | head -1 | awk '{print $$1*1000}')
-  endif
+  export ABC_CLOCK_PERIOD_IN_PS := $(shell tclsh $(PLATFORM_DIR)/clock_period.tcl $(SDC_FILE))
+endif
+ifeq ($(strip $(ABC_CLOCK_PERIOD_IN_PS)),)
+  $(error shade33 platform: no clock period for ABC from the SDC '$(SDC_FILE)')
 endif
 
 # Every slice carries its own well and substrate ties

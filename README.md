@@ -18,11 +18,14 @@ The commands run from the repository root. They are listed in the table below.
 | Command             | Result                                                                                  |
 |---------------------|-----------------------------------------------------------------------------------------|
 | `make`              | Makes the venv .venv, then builds every view from source into build/: the GDS, the LEF, the extracted netlists, the Liberty files of the three corners and the Verilog models. |
-| `make check`        | Runs `make` and `make block`, then the unit tests, then `signoff run signoff/shade33.toml` whole, and fails when sign-off fails. |
+| `make check`        | Runs `make` and `make block`, then the unit tests, `make block-timing`, `make gatesim` and `make register`, then `signoff run signoff/shade33.toml` whole, and fails when any of them fails. |
 | `make lib`          | Extracts the cells with `signoff extract` and characterises them with ngspice into build/lib. |
 | `make verilog`      | Writes build/verilog/shade33.v from the typical Liberty.                                 |
 | `make views-update` | Copies the built LEF, Liberty and Verilog to lef/, lib/ and verilog/, the committed views. |
 | `make block`        | Builds the routed block island_ctrl through OpenROAD-flow-scripts on the project's platform into build/block/6_final.odb and 6_final.gds. |
+| `make block-timing` | Prints the setup margin of the last built block at the slow and fast corners with the time that its latches may still borrow, its least period at the slow corner and its clock tree, and fails when a margin is negative. |
+| `make gatesim`      | Simulates the last built block's routed netlist against its RTL in Icarus Verilog with the library's Verilog models over 10,000 clock cycles of random inputs, and fails on any mismatch. |
+| `make register`     | Gives the setup and hold of the latch-pair register at its clock pin at tt, ss and ff, timed by OpenSTA on the built Liberty files. |
 | `make study-tiny`   | Runs the production test of every defect of the hand-worked tiny latch and compares it with the hand results. The strike results of the tiny latch are compared by the unit tests. |
 | `python -m shade.study test NETLIST` | Runs the production test of every defect of a latch netlist and writes its defect table and summary into build/study. |
 | `python -m shade.study strike NETLIST --charge FC` | Runs the production test, then strikes the defect-free cell and every escaped defect, and writes SEV, PTVF and SEV_eff with their table into build/study. |
@@ -79,12 +82,14 @@ The folders of the repository are listed in the table below.
 ## 5. Machine
 
 The project uses the tools installed on the machine, which are listed in the table below. CI installs
-none of them. It installs only Debian's make, patch, rsync, git and time, where they are missing.
+none of them but Tcl. It installs only Debian's make, patch, rsync, git, time and tcl, where they are missing.
 
 | Tool                   | Used for                                                     |
 |------------------------|--------------------------------------------------------------|
 | ngspice                | Characterisation and the study benches, with the kit's models. |
-| Icarus Verilog         | Unit tests that compile and simulate the Verilog models.     |
+| Icarus Verilog         | Unit tests that compile and simulate the Verilog models, and the routed block's gate-level simulation. |
+| OpenSTA (sta)          | The register's setup and hold at its clock pin.              |
+| Tcl (tclsh)            | The platform's reading of the clock period from a design's SDC. |
 | KLayout                | Layout checks in sign-off. The generators use its Python module from PyPI. |
 | Magic                  | Extraction of the cell layouts.                              |
 | netgen                 | Comparison of layout against the CDL schematics.             |
