@@ -142,6 +142,14 @@ def test_asynchronous_reset_stops_synthesis(tmp_path):
     assert not netlist.exists()
 
 
+def test_initial_value_stops_synthesis(tmp_path):
+    ran, netlist = synthesise(tmp_path, "initialised")
+    assert ran.returncode != 0
+    output = ran.stdout + ran.stderr
+    assert "register initialised/count has an initial value" in output
+    assert not netlist.exists()
+
+
 def test_flow_stops_on_sdc_without_period(tmp_path):
     ran, netlist = synthesise(tmp_path, "counter", sdc="unclocked")
     assert ran.returncode != 0
