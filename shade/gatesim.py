@@ -189,6 +189,8 @@ def simulate(netlist, rtl, models, top, clock, reset, period_ns, cycles, seed, b
     rtl_text = rtl.read_text()
     ports = ports_of(rtl_text, top)
 
+    # vvp runs inside the work folder, so every path it is given is absolute
+    work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     (work / "reference.v").write_text(renamed(rtl_text, top, f"{top}_rtl"))
     (work / "bench.v").write_text(bench(top, ports, clock, reset, period_ns, cycles, seed, biases, strobes))

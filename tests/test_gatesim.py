@@ -166,3 +166,10 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(empty))
     assert run(tmp_path) == 1
     assert "iverilog is not on PATH" in capsys.readouterr().err
+
+
+def test_relative_work_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert gatesim.main(["--netlist", str(CASES / "toggle_netlist.v"), "--rtl", str(RTL), "--models", str(MODELS),
+                         "--top", "toggle", "--clock", "clock", "--reset", "reset", "--period-ps", "5000",
+                         "--cycles", "20", "--seed", "1", "--work", "work"]) == 0
