@@ -11,8 +11,9 @@ and ``signoff run signoff/shade33.toml`` judges its final database and merged GD
 1. Function
 ===========
 
-island_ctrl decodes the switch enables of a 3.3 V island, monitors a level against a limit and holds
-the monitor's results in a status register for a controller. The ports are listed in the table below.
+island_ctrl decodes the switch enables of a 3.3 V island, monitors a level against a limit, holds the
+monitor's results in a status register for a controller and sequences the island's start-up. The ports
+are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -21,15 +22,21 @@ the monitor's results in a status register for a controller. The ports are liste
    * - Port
      - Direction
      - Function
+   * - clock
+     - input
+     - Clock of the sequencer and the alarm counter, which change on its rising edge.
+   * - reset
+     - input
+     - Synchronous reset, high to clear the sequencer and the alarm counter on the next rising edge.
    * - mode[2:0]
      - input
      - Selects the one switch enable that is asserted.
    * - enable
      - input
-     - Allows the switch enables.
+     - Allows the switch enables and starts the sequencer.
    * - fault_n
      - input
-     - Low on a fault. A fault clears every switch enable and asserts alarm.
+     - Low on a fault. A fault clears every switch enable, asserts alarm and trips the sequencer.
    * - wake
      - input
      - Wake request, passed to awake while the switches are allowed.
@@ -60,11 +67,27 @@ the monitor's results in a status register for a controller. The ports are liste
    * - status[1:0]
      - output
      - alarm in bit 1 and over in bit 0, as the status register holds them.
+   * - ready
+     - output
+     - High while the sequencer is on.
+   * - tripped
+     - output
+     - High while the sequencer is tripped.
+   * - alarm_count[2:0]
+     - output
+     - Rising edges of clock with alarm high since reset, held at seven.
+
+The sequencer has four states. From off it starts charging when enable is high and fault_n is high.
+After sixteen clock cycles of charging it is on and asserts ready. A fault while charging or on trips
+it, and it stays tripped until enable falls. Enable falling at any time returns it to off. The alarm
+counter counts the cycles with alarm asserted and stops at seven. Both are written as plain RTL with
+``always @(posedge clock)`` and a synchronous reset, and synthesis builds their registers from latch
+pairs (section 2.1).
 
 The status register is two shade33_dlat_1 latches, status_alarm and status_over, with strobe on their
 GATE pins. While strobe is high they are transparent and status follows alarm and over. When strobe
 falls they keep the values that they held, so a controller that lowers strobe reads a steady status
-however the monitored level moves. They are the block's only state.
+however the monitored level moves.
 
 Synthesis maps the logic to inverters and NAND2 gates on its own. It uses a tie cell only for a
 constant and leaves buffers to the flow, so the RTL instantiates every row cell by name. The ties
@@ -85,11 +108,12 @@ the RTL uses it.
 2. Platform
 ===========
 
-The platform lies in block/platform and holds config.mk, make_tracks.tcl and pdn.tcl. ``make block``
-copies it to build/platform together with the kit's technology LEF, the flow's KLayout layer files for
-IHP (sg13g2.lyt, sg13g2.lyp and sg13g2.map) and the flow's IHP wire resistance and capacitance file
-setRC.tcl. None of the copies is committed. The layer map is written into the copied sg13g2.lyt by its
-absolute path, because the flow looks for map files only in its own platform folder.
+The platform lies in block/platform and holds config.mk, make_tracks.tcl, pdn.tcl, the register map
+cells_register.v, the register check check_registers.tcl and the period reader clock_period.tcl.
+``make block`` copies it to build/platform together with the kit's technology LEF, the flow's KLayout
+layer files for IHP (sg13g2.lyt, sg13g2.lyp and sg13g2.map) and the flow's IHP wire resistance and
+capacitance file setRC.tcl. None of the copies is committed. The layer map is written into the copied
+sg13g2.lyt by its absolute path, because the flow looks for map files only in its own platform folder.
 
 The settings of the platform are given in the table below.
 
@@ -103,6 +127,10 @@ The settings of the platform are given in the table below.
      - shade33_site of lef/shade33.lef, with the LEF and GDS built from source in build/.
    * - Liberty
      - The ss file for synthesis and the slow corner, the ff file for the fast corner.
+   * - Registers
+     - Latch pairs from cells_register.v, the flow's DFF_MAP_FILE (section 2.1).
+   * - Synthesis period
+     - ABC_CLOCK_PERIOD_IN_PS from the least clock period of the design's SDC (section 2.2).
    * - Ties, buffer, fill
      - shade33_tiehi, shade33_tielo, shade33_buf_1, and shade33_fill_1 and shade33_fill_2.
    * - Taps
@@ -121,20 +149,60 @@ The settings of the platform are given in the table below.
 
 The floorplan of island_ctrl puts both core corners on a whole slice pitch in x, so every pin landing
 meets a Metal2 track. In y the core starts on a whole row, which is also a multiple of 0.42 um.
-The die is 71.52 x 69.30 um and the core 51.36 x 50.82 um, which is eleven rows. The placer's seed is
-fixed with OR_SEED = 1.
+The die is 90.24 x 87.78 um and the core 70.08 x 69.30 um, which is fifteen rows of 146 sites. The
+placer's seed is fixed with OR_SEED = 1.
 
 The flow joins supply pins with global_connect, which skips instances that are held with dont_touch.
 keep.tcl joins the supplies of every cell, the latches among them, before it holds the named gates.
 Without that step the routed check's LVS found the held cells' supply pins on nets of their own.
 
 
+2.1 Registers
+-------------
+
+The library has no flip-flop, so the flow's dfflibmap would find nothing to map a register to. The
+platform names cells_register.v as the flow's DFF_MAP_FILE instead. Its one module, ``$_DFF_P_``,
+builds a positive-edge register from a master shade33_dlat_1, opened through its own shade33_inv_1
+while the clock is low, and a slave shade33_dlat_1, opened while the clock is high. The flow reads the
+module names of that file unescaped and passes them to Yosys's dfflegalize, which turns every other
+register into this one. An enable or a synchronous reset becomes logic in front of the master, and a
+falling-edge register gets an inverter on its clock. The instances are named after the register, for
+example ``alarm_count[0]$_SDFFE_PP0P_.master``, so timing reports name the register they belong to.
+
+A latch pair has no set or reset pin and takes no initial value at power-up. check_registers.tcl is
+the flow's SYNTH_CANONICALIZE_TCL and runs on the elaborated design before any mapping. It converts the
+processes on a copy of the design and stops synthesis on every register with an asynchronous set,
+reset or load, and on every register with an initial value, with a message that names each register
+by module and signal. A register with an asynchronous reset stops with, for example, the message
+below, until the library has a resettable latch.
+
+.. code-block:: text
+
+   shade33 platform: register cleared/count has an asynchronous set or reset, which the library
+   cannot build until it has a resettable latch; write the reset as a synchronous one
+
+Each register costs two latches and an inverter, 68.75 um2 against 31.05 um2 for one shade33_dlat_1,
+which is 2.21 times its area.
+
+
+2.2 Synthesis period
+--------------------
+
+ABC maps the logic towards a delay target that the flow takes from ABC_CLOCK_PERIOD_IN_PS. The
+platform sets it from clock_period.tcl, which runs the design's SDC in a Tcl interpreter of its own
+where create_clock records its -period and every other command does nothing. A period given as a
+literal, in a variable as the flow's own designs write it, or as an expression therefore reads alike,
+and the least period of all the clocks is taken, in picoseconds. An SDC with no create_clock, a
+create_clock without -period, a period that is not a positive number, or an SDC that Tcl cannot read
+stops the flow at once with an error that names the SDC, so ABC never maps with an empty period.
+
+
 3. Timing
 =========
 
-Two clocks of one period time the block. The virtual clock island_clock times the data ports, and the
-clock strobe_clock on the port strobe times the status latches. Their settings are given in the table
-below.
+Two clocks of one period time the block. The clock island_clock on the port clock times the registers
+and the data ports, and the clock strobe_clock on the port strobe times the status latches. Their
+settings are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -146,38 +214,96 @@ below.
      - High
      - Times
    * - island_clock
-     - virtual
-     - 4.0 ns
-     - 0 to 2.0 ns
-     - Every input but strobe, and every output.
+     - port clock
+     - 5.0 ns
+     - 0 to 2.5 ns
+     - The registers, every input but strobe, and every output.
    * - strobe_clock
      - port strobe
-     - 4.0 ns
-     - 2.0 to 4.0 ns
+     - 5.0 ns
+     - 2.5 to 5.0 ns
      - The GATE pins of the status latches.
 
 The period is stated at the slow corner. strobe is high in the second half of the period, so the
 latches open half a period after the inputs are launched and close before the next inputs arrive.
 Inputs arrive and outputs are required at 20% of the period, inputs are driven by shade33_buf_1 and
-outputs carry 10 fF. The flow builds a clock tree of shade33_buf_1 on strobe and times strobe_clock
-as propagated after that step.
+outputs carry 10 fF. The flow builds a clock tree of shade33_buf_1 on clock and on strobe and times
+both clocks as propagated after that step.
 
-Data that reaches a latch after its GATE rises borrows time, up to the closing edge less the setup
+
+3.1 Register setup and hold
+---------------------------
+
+The master latch closes when its GATE falls, one inverter delay after the clock rises, so the register
+has a setup and a hold at its clock pin. ``make register`` times the register of cells_register.v alone
+with OpenSTA on each corner's Liberty file, with 0.1 ns edges on clock and D and the clock propagated
+through the inverter. The hold is the negative of the hold slack at the master's D for data launched
+on the clock edge. For the setup the data arrives late in the master's open phase, and the setup is the
+closing edge less the time that the master may still borrow. The results are given in the table below,
+in ns at the clock pin, where a positive setup is before the rising edge and a positive hold after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Setup, D rising
+     - Setup, D falling
+     - Hold, D rising
+     - Hold, D falling
+   * - tt
+     - -0.0268
+     - 0.0189
+     - 0.0274
+     - -0.0183
+   * - ss
+     - -0.0384
+     - 0.0247
+     - 0.0389
+     - -0.0242
+   * - ff
+     - -0.0201
+     - 0.0172
+     - 0.0207
+     - -0.0167
+
+The largest hold is 0.039 ns at ss. island_ctrl.sdc sets a least input delay of 0.10 ns on every data
+input, which covers it. The clock tree adds its insertion delay to the hold that the inputs see at the
+port (section 4.3), and the flow's repair_timing inserts hold buffers for that part. The latch's own
+setup and hold in the Liberty come from a capture verdict at Q, doc/characterisation.rst, section 3.2,
+so the register's figures carry the same criterion.
+
+
+3.2 Margin with borrow
+----------------------
+
+Data that reaches a latch after its GATE opens borrows time, up to the closing edge less the setup
 time. OpenSTA then gives such a path a slack of zero and adds the borrowed time to the paths that
-start at the latch's Q. The setup slack of strobe_clock is therefore zero whenever a latch borrows,
-and the margin shows on the island_clock paths from the latches to status.
+start at the latch's Q. The master latch of every register is open while the clock is low, so a
+register path that takes more than half a period borrows, and the flow's worst slack reads zero while
+any latch borrows.
 
-The flow times the slow corner with the ss Liberty and the fast corner with the ff Liberty, on
-parasitics that OpenRCX extracts from the routed layout with the flow's IHP rules.
+The margin of the block is therefore taken with the borrow that is still allowed. corners.tcl writes
+the worst setup path of every endpoint at each corner, with OpenSTA's time borrowing information, and
+``python -m shade.margin`` gives each endpoint's margin. At an output port or a register's
+non-latch endpoint the margin is the slack. At a latch it is the slack plus the maximum borrow less
+the borrow taken, which is how much later the data may arrive before the latch's closing edge. The
+borrow already taken is part of the slack of the paths that start at the latch, so the least margin
+over all endpoints bounds the extra delay that any path may take. ``make block-timing`` prints it
+at both corners and fails when it is negative.
+
+corners.tcl also finds the least period at the slow corner. It reads the SDC again with each trial
+period, so the port delays and the strobe waveform scale as they are written, and a period meets setup
+when no endpoint has a negative slack, which a latch shows only once it would borrow more than it may.
+The bracket runs from a quarter to twice the stated period and is halved twelve times.
 
 
 4. Results
 ==========
 
-The results below come from the flow's reports of one run of the flow on 2 cores (taskset -c 0,1,
-NUM_CORES = 2) with the configuration committed with this document, on the LEF and Liberty files that
-hold shade33_dlat_1. ``make check`` runs the same flow in CI. The figures of the layout are given in
-the table below.
+The results below come from the flow's reports in the run of ``make check`` that .ci/run made on a
+clean clone of this configuration on 2 cores (taskset -c 0,1, NUM_CORES = 2), on the LEF and Liberty
+files that hold shade33_dlat_1. The figures of the layout are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -185,27 +311,40 @@ the table below.
 
    * - Figure
      - Value
+   * - Registers
+     - 11 (4 of the sequencer's state, which Yosys encodes one-hot, 4 of its charge timer and 3 of
+       the alarm counter), built as 22 latches and 11 clock inverters
    * - Cells other than fill
-     - 141 (62 NAND2, 42 inverters, 31 buffers, 2 latches, 2 tiehi, 2 tielo)
+     - 320 (136 NAND2, 96 inverters, 60 buffers, 24 latches, 2 tiehi, 2 tielo)
    * - Buffers
-     - 11 on inputs, 14 on outputs, 3 in the clock tree of strobe, 2 from timing repair, and wake_buffer
+     - 12 on inputs, 19 on outputs, 6 in the clock trees of clock and strobe, 14 for hold, 8 from
+       placement repair, and wake_buffer
    * - Fill cells
-     - 291 (255 shade33_fill_2, 36 shade33_fill_1)
+     - 327
    * - Cell area
-     - 1399 um2
+     - 3584 um2, of which 756 um2 is the registers' latches and clock inverters
    * - Utilisation of the core
-     - 53.6%
+     - 73.8%
    * - Routed wire length
-     - 1487 um, with 540 vias and no violation left by the detailed router
+     - 3573 um, with 1282 vias and no violation left by the detailed router
    * - Worst static IR drop, VDD and VSS
-     - 0.21 mV and 0.29 mV
+     - 0.74 mV and 0.72 mV
    * - Flow wall time, 2 cores
-     - 72 s, with 79 s of CPU time
+     - 93 s, with 102 s of CPU time, in a second run of the flow alone on the same clone and cores,
+       whose routed database had the same checksum
 
-The worst slack at each corner comes from block/island_ctrl/corners.tcl, which prints setup and hold
-slack of each path group at both corners into the flow's final report log, because the flow's own
-report gives setup at the slow corner and hold at the fast corner only. The slacks are given in the
-table below.
+The flow's antenna check found no violation. In ``signoff run signoff/shade33.toml`` of the same
+run, the routed check passed the block's DRC with the kit's KLayout deck, its LVS with Magic and
+netgen on 1272 devices, and the use of every built row cell. Sign-off does not check the block's
+timing, antennas or density.
+
+
+4.1 Slack
+---------
+
+The worst slack at each corner comes from corners.tcl, which prints setup and hold slack of each path
+group at both corners into the flow's final report log, because the flow's own report gives setup at
+the slow corner and hold at the fast corner only. The slacks are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -215,31 +354,112 @@ table below.
      - island_clock
      - strobe_clock
    * - Setup, slow corner
-     - 0.075 ns
      - 0.000 ns
+     - 0.248 ns
    * - Hold, slow corner
-     - 2.226 ns
-     - 1.074 ns
+     - 0.031 ns
+     - 0.581 ns
    * - Setup, fast corner
-     - 0.693 ns
-     - 0.600 ns
+     - 0.995 ns
+     - 0.923 ns
    * - Hold, fast corner
-     - 1.904 ns
-     - 0.917 ns
+     - 0.122 ns
+     - 0.317 ns
 
-At the slow corner strobe reaches status_alarm 0.501 ns after its edge, through the clock tree. alarm
-reaches the latch 80 ps after it opens, so the latch borrows 80 ps of the 1.867 ns that it
-may borrow, and strobe_clock shows a slack of zero. The borrowed time runs on from Q through an output
-buffer to status[1], which meets its required time with 0.075 ns to spare. That path is the worst setup
-path of the block.
-
-The flow's antenna check found no violation. In ``signoff run signoff/shade33.toml``, run on a layout
-of this configuration that ``make block`` built on 4 cores, the routed check passed the block's DRC
-with the kit's KLayout deck, its LVS with Magic and netgen on 488 devices, and the use of every built
-row cell, shade33_dlat_1 among them. Sign-off does not check the block's timing, antennas or density.
+The setup slack of island_clock at the slow corner is zero because two masters borrow, those of
+charge_time[0] and charge_time[1], by 0.121 ns and 0.107 ns.
 
 
-5. Worst path in ngspice
+4.2 Margin and least period
+---------------------------
+
+The margin with borrow of ``make block-timing`` is given beside the flow's worst slack in the table
+below, over the 43 endpoints of each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - Worst slack
+     - Least margin with borrow
+     - Endpoint
+   * - slow
+     - 0.0000 ns
+     - 0.4072 ns
+     - status[1]
+   * - fast
+     - 0.9229 ns
+     - 0.9951 ns
+     - status[1]
+
+The least margin lies on the path from status_alarm, which opens 0.494 ns after strobe rises through
+its clock tree, through its Q and an output buffer to status[1]. The least margin of a latch endpoint
+is 2.458 ns, at the master of charge_time[0], which borrows 0.121 ns of the 2.579 ns that it may. The
+least period at the slow corner is 4.0186 ns, bracketed from 4.0164 ns, against the stated 5.0 ns.
+
+
+4.3 Clock tree
+--------------
+
+Clock tree synthesis builds two levels of shade33_buf_1 on clock, the only clock buffer until wider
+slices exist, and one level on strobe. The insertion delay and skew at the slow corner are given in
+the table below, from report_clock_latency and report_clock_skew in corners.tcl. The masters' GATE
+pins lie one register inverter further from the root than the slaves' GATE pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Sinks at the slow corner
+     - Least insertion
+     - Greatest insertion
+     - Skew
+   * - Slaves, clock rising
+     - 1.1157 ns
+     - 1.2804 ns
+     - 0.1647 ns
+   * - Masters, clock rising
+     - 1.3185 ns
+     - 1.5091 ns
+     - 0.1906 ns
+   * - Status latches, strobe rising
+     - 0.4940 ns
+     - 0.4946 ns
+     - 0.0006 ns
+
+The setup skew that OpenSTA gives for island_clock, between a master's opening edge and a slave's
+closing edge, is 0.3051 ns. The insertion delay is also the part of the inputs' hold at the port that
+the flow's hold buffers cover (section 3.1).
+
+
+5. Gate-level simulation
+========================
+
+``make gatesim`` runs ``python -m shade.gatesim``, which simulates the routed netlist that the flow
+writes without its fill cells (6_final.v) against the RTL in Icarus Verilog, with the library's
+Verilog models and their specify delays (``-gspecify``). The RTL's module is renamed so that both
+models sit side by side in one testbench, and the cells that the RTL names take the same models.
+
+The testbench runs a fixed count of 10,000 cycles of the SDC's 5.0 ns period from a fixed seed of 1.
+The inputs change together on the falling clock edge, half a period from the registers' capture
+window. reset is high in the first two cycles and then in 2% of cycles, enable in 95% and fault_n in
+98%, so that the sequencer reaches every state, and the other inputs are drawn evenly. strobe rises
+with the inputs in a random half of the cycles and falls on the rising clock edge, as strobe_clock
+does, so the status latches close on settled data. Every output of both models is compared 0.05 ns
+before each clock edge, from the third cycle on, and any difference fails the run.
+
+In the run of section 4 the testbench compared 19,996 samples and found no mismatch. The reference's
+outputs changed in 310 samples on ready, 307 on tripped, 1391 on alarm_count and 2649 on status, and
+never on revision. The run took 2.9 s of wall time on one core, compilation included.
+
+The testbench is checked in tests/test_gatesim.py on a hand-drawn netlist of a toggling register,
+tests/cases/gatesim/toggle_netlist.v. The deliberate test bug reset_ignored.patch beside it, applied to
+a copy, feeds reset where its complement belongs, and the run must fail with mismatches. A missing
+netlist, a missing simulator and a netlist without the top module must also fail.
+
+
+6. Worst path in ngspice
 ========================
 
 The slack figures come from OpenSTA on the Liberty tables, which sign-off's arcs check compares with
@@ -248,8 +468,9 @@ a routed path of the slow corner again. corners.tcl writes the worst setup path 
 the slow corner into the flow's reports folder as worst_paths_slow.rpt, and after them the worst path
 from an input port to an output port. The module chains only gates whose output follows an input, so
 it takes the path of least slack that runs from an input port to an output port and prints each worse
-path that it passes over. In this run it passed over the path from limit[0] into status_alarm and the
-path from status_alarm to status[1], because one ends and the other starts at a latch.
+path that it passes over. In the run of section 4 it passed over the path from the slave of state[2]
+to the master of charge_time[0] and the path from limit[1] into status_alarm, because both end at a
+latch and the first starts at one.
 
 The module chains the path's cells from their extracted netlists at the ss corner, ties each side
 input to the level that lets the path through, and loads each output with the reported net
@@ -258,8 +479,8 @@ Wire resistance is left out. The first input is a straight ramp with the reporte
 tests/test_critical_path.py runs it on the block that ``make block`` has just built, and fails when a
 stage's delay differs from the report by more than 10% or the whole path by more than 5%.
 
-The table below gives the comparison on the path from mode[1] falling to parity falling through 14
-cells, whose slack is 0.242 ns, as printed by the module.
+The table below gives the comparison on the path from level[3] rising to parity rising through 15
+cells, whose slack is 0.5897 ns, as printed by the module.
 
 .. list-table::
    :header-rows: 1
@@ -271,97 +492,103 @@ cells, whose slack is 0.242 ns, as printed by the module.
      - Report (ns)
      - ngspice (ns)
      - Difference
-   * - input10
+   * - input4
      - shade33_buf_1
-     - fall
-     - 0.2217
-     - 0.2181
+     - rise
+     - 0.2168
+     - 0.2133
      - -1.6%
-   * - _098_
-     - shade33_inv_1
-     - rise
-     - 0.1518
-     - 0.1541
-     - +1.5%
-   * - _099_
-     - shade33_nand2_1
-     - fall
-     - 0.1817
-     - 0.1872
-     - +3.0%
-   * - _153_
-     - shade33_nand2_1
-     - rise
-     - 0.1839
-     - 0.1948
-     - +5.9%
-   * - _155_
-     - shade33_inv_1
-     - fall
-     - 0.0902
-     - 0.0900
-     - -0.2%
-   * - _156_
-     - shade33_nand2_1
-     - rise
-     - 0.1034
-     - 0.1042
-     - +0.8%
-   * - _157_
-     - shade33_nand2_1
-     - fall
-     - 0.2400
-     - 0.2401
-     - +0.0%
-   * - _158_
-     - shade33_inv_1
-     - rise
-     - 0.1941
-     - 0.1990
-     - +2.5%
-   * - _185_
-     - shade33_nand2_1
-     - fall
-     - 0.1247
-     - 0.1228
-     - -1.5%
-   * - _186_
-     - shade33_nand2_1
-     - rise
-     - 0.1218
-     - 0.1254
-     - +3.0%
-   * - _187_
-     - shade33_nand2_1
-     - fall
-     - 0.1107
-     - 0.1098
-     - -0.8%
-   * - _188_
-     - shade33_nand2_1
-     - rise
-     - 0.1119
-     - 0.1160
-     - +3.7%
-   * - _189_
-     - shade33_inv_1
-     - fall
-     - 0.0777
-     - 0.0770
-     - -0.9%
-   * - output15
+   * - place42
      - shade33_buf_1
+     - rise
+     - 0.3166
+     - 0.3209
+     - +1.3%
+   * - _417_
+     - shade33_inv_1
      - fall
-     - 0.1971
-     - 0.2036
-     - +3.3%
+     - 0.1630
+     - 0.1677
+     - +2.9%
+   * - _250_
+     - shade33_nand2_1
+     - rise
+     - 0.1282
+     - 0.1303
+     - +1.6%
+   * - _251_
+     - shade33_nand2_1
+     - fall
+     - 0.1788
+     - 0.1767
+     - -1.2%
+   * - _255_
+     - shade33_inv_1
+     - rise
+     - 0.1179
+     - 0.1159
+     - -1.7%
+   * - _256_
+     - shade33_nand2_1
+     - fall
+     - 0.1093
+     - 0.1083
+     - -0.9%
+   * - _257_
+     - shade33_nand2_1
+     - rise
+     - 0.2096
+     - 0.2195
+     - +4.7%
+   * - _258_
+     - shade33_inv_1
+     - fall
+     - 0.1417
+     - 0.1424
+     - +0.5%
+   * - _269_
+     - shade33_nand2_1
+     - rise
+     - 0.1078
+     - 0.1059
+     - -1.7%
+   * - _272_
+     - shade33_nand2_1
+     - fall
+     - 0.1287
+     - 0.1180
+     - -8.3%
+   * - _279_
+     - shade33_nand2_1
+     - rise
+     - 0.1059
+     - 0.1069
+     - +1.0%
+   * - _284_
+     - shade33_nand2_1
+     - fall
+     - 0.1109
+     - 0.1076
+     - -3.0%
+   * - _285_
+     - shade33_inv_1
+     - rise
+     - 0.0947
+     - 0.0961
+     - +1.5%
+   * - output19
+     - shade33_buf_1
+     - rise
+     - 0.2103
+     - 0.2195
+     - +4.4%
    * - Path
      -
      -
-     - 2.1107
-     - 2.1422
-     - +1.5%
+     - 2.3402
+     - 2.3489
+     - +0.4%
 
-The reported delay of a stage includes the wire delay of its input net, at most 1.1 ps on this path.
-The ngspice chain is 1.5% slower over the whole path, so the path's setup slack of 0.242 ns at the slow
-corner would be 0.211 ns by this simulation. The latch paths are not simulated again.
+The reported delay of a stage includes the wire delay of its input net, at most 1.4 ps on this path.
+The ngspice chain is 0.4% slower over the whole path, so the path's setup slack of 0.590 ns at the slow
+corner would be 0.581 ns by this simulation. The latch paths are not simulated again.
