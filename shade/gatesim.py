@@ -23,6 +23,9 @@ SAMPLE_NS        = 0.05
 RESOLUTION       = 65536
 SHOWN_MISMATCHES = 10
 
+# Cycles of reset before the first sample
+RESET_CYCLES     = 2
+
 
 class GatesimError(Exception):
     pass
@@ -75,25 +78,26 @@ def renamed(rtl_text, top, name):
 
 def bench(top, ports, clock, reset, period_ns, cycles, seed, biases, strobes=()):
     """Testbench text that drives both models and counts mismatching samples."""
-    names = {port.name for port in ports}
-    for name in [clock, reset, *biases, *strobes]:
-        if name not in names:
-            raise GatesimError(f"module {top} has no port {name}")
-    for name in strobes:
-        width = next(port.width for port in ports if port.name == name)
-        if name in (clock, reset) or width != 1:
-            raise GatesimError(f"strobe {name} must be a one-bit input other than the clock and reset")
     inputs  = [port for port in ports if port.direction == "input" and port.name != clock]
     outputs = [port for port in ports if port.direction == "output"]
+    driven  = {port.name: port for port in inputs}
+    if not any(port.name == clock and port.direction == "input" for port in ports):
+        raise GatesimError(f"module {top} has no input {clock}")
+    for name in [reset, *biases, *strobes]:
+        if name not in driven:
+            raise GatesimError(f"module {top} has no input {name} other than its clock")
+    for name in strobes:
+        if name == reset or driven[name].width != 1:
+            raise GatesimError(f"strobe {name} must be a one-bit input other than the reset")
     for name, share in biases.items():
         if not 0.0 <= share <= 1.0:
             raise GatesimError(f"the bias of {name} is {share}, outside 0 to 1")
-    if cycles < 1 or period_ns <= 4 * SAMPLE_NS:
-        raise GatesimError("the bench needs at least one cycle and a period over four sample offsets")
+    if cycles <= RESET_CYCLES or period_ns <= 4 * SAMPLE_NS:
+        raise GatesimError(f"the bench needs more than {RESET_CYCLES} cycles and a period over four sample offsets")
     half = period_ns / 2
 
     lines = ["`timescale 1ns/1ps", "", "module gatesim_bench;", ""]
-    lines.append(f"    reg clock_in = 1'b0;")
+    lines.append("    reg clock_in = 1'b0;")
     for port in inputs:
         lines.append(f"    reg  {port.declared}{port.name};")
     for port in outputs:
@@ -101,7 +105,7 @@ def bench(top, ports, clock, reset, period_ns, cycles, seed, biases, strobes=())
         lines.append(f"    wire {port.declared}{port.name}_netlist;")
         lines.append(f"    reg  {port.declared}{port.name}_before;")
         lines.append(f"    integer {port.name}_changes = 0;")
-    lines += ["", "    integer seed       = {};".format(seed), "    integer cycle;",
+    lines += ["", f"    integer seed       = {seed};", "    integer cycle;",
               "    integer compared   = 0;", "    integer mismatches = 0;", ""]
 
     for model, suffix in (("reference", "rtl"), ("routed", "netlist")):
@@ -152,14 +156,14 @@ def bench(top, ports, clock, reset, period_ns, cycles, seed, biases, strobes=())
         f"        {reset} = 1'b1;",
         f"        for (cycle = 0; cycle < {cycles}; cycle = cycle + 1) begin",
         f"            #{half - SAMPLE_NS:.3f};",
-        "            if (cycle > 1) compare;",
+        f"            if (cycle >= {RESET_CYCLES}) compare;",
         f"            #{SAMPLE_NS:.3f} clock_in = 1'b1;",
         *[f"            {name} = 1'b0;" for name in strobes],
         f"            #{half - SAMPLE_NS:.3f};",
-        "            if (cycle > 1) compare;",
+        f"            if (cycle >= {RESET_CYCLES}) compare;",
         f"            #{SAMPLE_NS:.3f} clock_in = 1'b0;",
         "            drive;",
-        f"            if (cycle < 2) {reset} = 1'b1;",
+        f"            if (cycle < {RESET_CYCLES}) {reset} = 1'b1;",
         "        end",
         "        $display(\"gatesim: %0d samples compared, %0d mismatches\", compared, mismatches);",
         "        $display(\"gatesim: changes of the reference outputs:" + "".join(f" {port.name} %0d" for port in outputs)
@@ -208,7 +212,7 @@ def simulate(netlist, rtl, models, top, clock, reset, period_ns, cycles, seed, b
     if len(results) != 1:
         raise GatesimError("the simulation printed no result line")
     compared, mismatches = map(int, results[0])
-    expected = 2 * (cycles - 2) if cycles > 2 else 0
+    expected = 2 * (cycles - RESET_CYCLES)
     if compared != expected:
         raise GatesimError(f"the simulation compared {compared} samples, not {expected}")
     shown = [line for line in ran.stdout.splitlines()

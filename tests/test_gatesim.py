@@ -86,8 +86,13 @@ def test_rename_needs_one_declaration(text, count):
     {"clock": "clk"}, {"reset": "rst"}, {"biases": {"start": 0.5}}, {"strobes": ["load"]},
 ], ids=["clock", "reset", "bias", "strobe"])
 def test_unknown_port_fails(changes):
-    with pytest.raises(GatesimError, match="has no port"):
+    with pytest.raises(GatesimError, match="has no input"):
         make_bench(**changes)
+
+
+def test_bias_on_an_output_fails():
+    with pytest.raises(GatesimError, match="has no input q other than its clock"):
+        make_bench(biases={"q": 0.5})
 
 
 @pytest.mark.parametrize("share", [1.0001, -0.0001])
@@ -102,8 +107,13 @@ def test_bias_at_either_end_passes(share):
 
 
 def test_strobe_on_the_clock_fails():
-    with pytest.raises(GatesimError, match="strobe clock"):
+    with pytest.raises(GatesimError, match="has no input clock other than its clock"):
         make_bench(strobes=["clock"])
+
+
+def test_strobe_on_the_reset_fails():
+    with pytest.raises(GatesimError, match="strobe reset"):
+        make_bench(strobes=["reset"])
 
 
 def test_wide_strobe_fails():
@@ -117,9 +127,11 @@ def test_period_of_four_sample_offsets_fails():
     assert "module gatesim_bench;" in make_bench(period_ns=0.201)
 
 
-def test_zero_cycles_fail():
-    with pytest.raises(GatesimError, match="at least one cycle"):
-        make_bench(cycles=0)
+@pytest.mark.parametrize("cycles", [0, 2])
+def test_no_cycle_after_reset_fails(cycles):
+    with pytest.raises(GatesimError, match="more than 2 cycles"):
+        make_bench(cycles=cycles)
+    assert "module gatesim_bench;" in make_bench(cycles=3)
 
 
 # ---------------------------------------------------------------- iverilog

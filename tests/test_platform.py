@@ -134,26 +134,15 @@ def test_register_with_enable_and_reset_maps_to_latch_pairs(tmp_path):
     assert cells.count("shade33_inv_1") >= 3
 
 
-def test_asynchronous_reset_stops_synthesis(tmp_path):
-    ran, netlist = synthesise(tmp_path, "cleared")
+@pytest.mark.parametrize("case, sdc, message", [
+    ("cleared", "clocked", "register cleared/count has an asynchronous set or reset"),
+    ("initialised", "clocked", "register initialised/count has an initial value"),
+    ("counter", "unclocked", "no clock period for ABC from the SDC"),
+])
+def test_synthesis_stops_with_its_reason(tmp_path, case, sdc, message):
+    ran, netlist = synthesise(tmp_path, case, sdc)
     assert ran.returncode != 0
-    output = ran.stdout + ran.stderr
-    assert "register cleared/count has an asynchronous set or reset" in output
-    assert not netlist.exists()
-
-
-def test_initial_value_stops_synthesis(tmp_path):
-    ran, netlist = synthesise(tmp_path, "initialised")
-    assert ran.returncode != 0
-    output = ran.stdout + ran.stderr
-    assert "register initialised/count has an initial value" in output
-    assert not netlist.exists()
-
-
-def test_flow_stops_on_sdc_without_period(tmp_path):
-    ran, netlist = synthesise(tmp_path, "counter", sdc="unclocked")
-    assert ran.returncode != 0
-    assert "no clock period for ABC from the SDC" in ran.stderr
+    assert message in ran.stdout + ran.stderr
     assert not netlist.exists()
 
 
