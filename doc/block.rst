@@ -285,9 +285,9 @@ any latch borrows.
 
 The margin of the block is therefore taken with the borrow that is still allowed. corners.tcl writes
 the worst setup path of every endpoint at each corner, with OpenSTA's time borrowing information, and
-``python -m shade.margin`` gives each endpoint's margin. At an output port or a register's
-non-latch endpoint the margin is the slack. At a latch it is the slack plus the maximum borrow less
-the borrow taken, which is how much later the data may arrive before the latch's closing edge. The
+``python -m shade.margin`` gives each endpoint's margin. At an output port the margin is the slack.
+At a latch it is the slack plus the maximum borrow less the borrow taken, which is how much later the
+data may arrive before the latch's closing edge. The
 borrow already taken is part of the slack of the paths that start at the latch, so the least margin
 over all endpoints bounds the extra delay that any path may take. ``make block-timing`` prints it
 at both corners and fails when it is negative.
