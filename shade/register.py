@@ -137,10 +137,12 @@ def main(argv=None):
         print(f"register: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'corner':<8} {'setup rise':>11} {'setup fall':>11} {'hold rise':>10} {'hold fall':>10}   (ns at C)")
+    print(f"{'corner':<8} {'setup rise':>11} {'setup fall':>11} {'hold rise':>10} {'hold fall':>10} "
+          f"{'setup':>8} {'hold':>8}   (ns at C)")
     for register in measured:
         print(f"{register.corner:<8} {register.setup_rise:>11.4f} {register.setup_fall:>11.4f} "
-              f"{register.hold_rise:>10.4f} {register.hold_fall:>10.4f}")
+              f"{register.hold_rise:>10.4f} {register.hold_fall:>10.4f} "
+              f"{register.setup_ns:>8.4f} {register.hold_ns:>8.4f}")
     return 0
 
 

@@ -37,7 +37,8 @@ export ABC_LOAD_IN_FF      = 5.0
 # ---------------------------------------------------------------- registers
 
 # The library has no flip-flop, so every register becomes a pair of latches,
-# and RTL with an asynchronous set or reset stops in synthesis.
+# and a register with an asynchronous set or reset or an initial value stops
+# synthesis.
 export DFF_MAP_FILE           = $(PLATFORM_DIR)/cells_register.v
 export SYNTH_CANONICALIZE_TCL = $(PLATFORM_DIR)/check_registers.tcl
 
