@@ -18,11 +18,15 @@ from shade.study.defects import defect_set, expected_count, external_bridges, in
 from shade.study.figures import FigureError, defect_coverage
 from shade.study.netlist import NetlistError, parse, read
 
-CASES  = Path(__file__).resolve().parent / "cases"
-TINY   = CASES / "study" / "tiny_latch.cdl"
-PLAIN  = CASES / "latch" / "shade33_dlat_1.spice"
-CORNER = deck.Corner("tt", "tt", 3.3, 25, "shade33_tt_3p30V_25C")
-VDD    = 3.3
+ROOT      = Path(__file__).resolve().parent.parent
+CASES     = ROOT / "tests" / "cases"
+TINY      = CASES / "study" / "tiny_latch.cdl"
+PLAIN     = CASES / "latch" / "shade33_dlat_1.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "shade33_dlat_1.spice"
+SCHEMATIC = ROOT / "cells" / "shade33_dlat_1.cdl"
+STANDIN   = CASES / "study" / "tmr_standin.cdl"
+CORNER    = deck.Corner("tt", "tt", 3.3, 25, "shade33_tt_3p30V_25C")
+VDD       = 3.3
 
 
 def subckt(*lines, ports="Q D GATE VDD VSS"):
@@ -175,28 +179,132 @@ def test_injection_into_a_netlist_that_uses_the_defect_names_fails():
 def test_ideal_latch_follows_the_sequence():
     sequence = production.Sequence()
     times, levels = zip(*sequence.ideal())
-    assert times == pytest.approx((0.0, 22.05, 42.05))
-    assert levels == (0, 1, 0)
-    assert sequence.gate == [(10.0, 0), (20.0, 1), (30.0, 0), (40.0, 1), (50.0, 0)]
-    assert sequence.data[:3] == [(10.3, 1), (19.7, 0), (22.0, 1)]
+    assert times == pytest.approx((0.0, 22.05, 42.05, 60.05, 80.05))
+    assert levels == (0, 1, 0, 1, 0)
+    assert sequence.gate == [(10.0, 0), (20.0, 1), (30.0, 0), (40.0, 1), (50.0, 0), (60.0, 1), (70.0, 0), (80.0, 1),
+                             (90.0, 0)]
+    assert sequence.data[:5] == [(10.3, 1), (11.0, 0), (11.5, 1), (19.7, 0), (22.0, 1)]
     assert sequence.pwl(sequence.gate, VDD).startswith("0.0n 3.3 10.0n 3.3 10.1n 0 ")
+    assert sequence.stop_ns == 100.0
 
 
-def test_each_value_is_held_against_the_opposite_d_for_the_whole_hold():
+def test_each_value_is_held_after_a_write_while_open_and_after_a_write_as_gate_opens():
     sequence = production.Sequence()
-    for cycle, value in enumerate(production.WRITTEN):
-        away = cycle * 20 + 10 + production.AWAY_NS
-        back = cycle * 20 + 20 - production.RETURN_NS
-        assert (away, 1 - value) in sequence.data
-        assert (back, value) in sequence.data
-        assert back - away > 9
+    writes = dict(enumerate(sequence.writes))
+    for value in (0, 1):
+        modes = [mode for cycle, (written, mode) in writes.items() if written == value]
+        assert production.WHILE_OPEN in modes and production.AS_OPENING in modes
+
+    # a write as GATE opens finds D at the new value already
+    for cycle, (value, mode) in writes.items():
+        rise = cycle * 20
+        level = [new for start, new in sequence.data if start < rise][-1] if cycle else value
+        changes = [start for start, new in sequence.data if rise <= start < rise + 10]
+        if mode == production.AS_OPENING:
+            assert level == value and not changes
+        elif mode == production.WHILE_OPEN:
+            assert level == 1 - value and changes == [rise + production.WRITE_NS]
+
+
+def test_every_hold_disturbs_the_store_with_d_back_for_half_a_nanosecond():
+    sequence = production.Sequence()
+    for cycle, value in enumerate(sequence.written):
+        fall = cycle * 20 + 10
+        hold = [(round(start - fall, 9), new) for start, new in sequence.data if fall < start < fall + 10]
+        assert hold[:3] == [(0.3, 1 - value), (1.0, value), (1.5, 1 - value)]
+        assert all(new == value for _, new in hold[3:])
+
+
+@pytest.mark.parametrize("shift", [-0.2, 0.2])
+def test_hold_shift_moves_every_hold_edge_and_no_write(shift):
+    nominal, shifted = production.Sequence(), production.Sequence(hold_shift_ns=shift)
+    assert shifted.gate == nominal.gate
+    for (start, level), (moved, same) in zip(nominal.data, shifted.data):
+        in_hold = (start % 20) >= 10
+        assert same == level
+        assert moved == pytest.approx(start + shift if in_hold else start)
+
+
+@pytest.mark.parametrize("shift", [-0.21, 0.21])
+def test_hold_shift_onto_a_gate_edge_fails(shift):
+    with pytest.raises(production.ProductionError, match="onto a GATE edge"):
+        production.Sequence(hold_shift_ns=shift)
+
+
+@pytest.mark.parametrize("writes, message", [
+    (((1, production.WHILE_OPEN), (0, production.AS_OPENING)), "operating point"),
+    (((0, production.START), (0, production.AS_OPENING)), "change the stored value"),
+    (((0, production.START), (1, "later")), "operating point"),
+])
+def test_bad_write_list_fails(writes, message):
+    with pytest.raises(production.ProductionError, match=message):
+        production.Sequence(writes)
+
+
+def test_extracted_plain_latch_loses_a_held_one_with_stack_p_pulled_low(tmp_path):
+    # MP3 draws the held 1 down to 1.59 V, just above the forward inverter's
+    # threshold, and only a disturbed hold tips it over
+    assert EXTRACTED.is_file(), f"{EXTRACTED.relative_to(ROOT)} is missing; run make extract"
+    bridges = ["bridge:stack_p:GATE", "bridge:stack_p:VSS"]
+    outcome = runner.production_test(EXTRACTED, CORNER, tmp_path, 3, SCHEMATIC, only=bridges)
+    assert [row.defect for row in outcome.rows] == bridges
+    for row in outcome.rows:
+        assert row.verdict.detected, f"{row.defect} escapes, wrong for {row.verdict.longest_ns:.3f} ns"
+        assert row.verdict.longest_ns > 8
+
+
+# ---------------------------------------------------------------- operating point
+
+FALLBACK = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_operating_point_from_the_transient_fallback_is_accepted():
+    assert production.fallback_only(FALLBACK + "Initial Transient Solution\n")
+
+
+@pytest.mark.parametrize("log", [
+    FALLBACK.replace("Note: Transient op finished successfully\n", "Error: Transient op failed, timestep too small\n"),
+    FALLBACK.replace("Note: Transient op finished successfully\n", ""),
+    FALLBACK + "Warning: vd: no DC value, transient time 0 value used\n",
+    "Note: Transient op finished successfully\n",
+    "",
+], ids=["fallback failed", "no end", "another warning", "no stepping failed", "empty"])
+def test_other_operating_point_logs_are_not_accepted(log):
+    assert not production.fallback_only(log)
+
+
+def test_run_whose_failure_is_not_the_fallback_still_fails(tmp_path):
+    def simulate(task, program):
+        raise RunError("ngspice in run: Warning: source stepping failed", FALLBACK.replace("finished", "stopped"))
+
+    with pytest.raises(RunError, match="source stepping failed"):
+        production.run_study(None, "ngspice", simulate)
+
+
+def test_bridge_between_nets_held_by_off_devices_is_tested(tmp_path):
+    # gmin and source stepping both fail on this bridge of the TMR stand-in
+    bridge = "bridge:stack_p_a:vote_n"
+    outcome = runner.production_test(STANDIN, CORNER, tmp_path, 2, only=[bridge])
+    log = (tmp_path / "001" / "deck.log").read_text()
+    assert "Warning: source stepping failed" in log and "Transient op finished successfully" in log
+    [row] = outcome.rows
+    assert row.defect == bridge and not row.verdict.detected
+    assert 0 < row.verdict.longest_ns < 1
 
 
 def test_bench_names_the_latch_ports_and_rail_resistors():
     text = production.bench_deck(read(TINY), Path("/tmp/latch.spice"), CORNER)
     assert "xdut q d gate vdd vss tiny_latch" in text
     assert "rsupply supply vdd 10" in text and "rground vss 0 10" in text
-    assert "tran 0.01n 60n 0 0.05n" in text
+    assert "tran 0.01n 100n 0 0.05n" in text
 
 
 def test_netlist_without_latch_ports_fails():
@@ -206,7 +314,7 @@ def test_netlist_without_latch_ports_fails():
 
 # ---------------------------------------------------------------- verdict
 
-def write_q(folder, stretches, stop=60.0, heading="time v(q)", step=0.01):
+def write_q(folder, stretches, stop=100.0, heading="time v(q)", step=0.01):
     """q.txt of the ideal latch with Q inverted over the given stretches."""
     sequence = production.Sequence()
     time = np.arange(0.0, stop + step / 2, step)
@@ -277,7 +385,7 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_waveform_that_stops_early_fails(tmp_path):
     write_q(tmp_path, [], stop=30.0)
-    with pytest.raises(MeasureError, match="not 0 to 60"):
+    with pytest.raises(MeasureError, match="not 0 to 100"):
         production.verdict(tmp_path, VDD)
 
 

@@ -24,6 +24,9 @@ from shade.study.strike import Fault, Judged, StateOutcome, Strike, StrikeError
 TESTS          = Path(__file__).resolve().parent
 ROOT           = TESTS.parent
 TINY           = TESTS / "cases" / "study" / "tiny_latch.cdl"
+EXTRACTED      = ROOT / "build" / "extracted" / "shade33_dlat_1.spice"
+PLAIN          = ROOT / "cells" / "shade33_dlat_1.cdl"
+PLAIN_CHARGE   = 112.4023e-15
 SEVEN_DIGITS   = TESTS / "faults" / "strike_seven_digits.patch"
 CORNER         = deck.Corner("tt", "tt", 3.3, 25, "shade33_tt_3p30V_25C")
 VDD            = 3.3
@@ -490,11 +493,11 @@ def strike_bench(folder, polarity, strike_ns, stop_ns, points, step_ns, options=
 # The stops sit where ngspice can read Q at the transient's last point; the test after
 # this one shows stops where it cannot.
 STRIKES = {
-    "1 ns coarse":  (strike.LEAD_NS, 101.0,   "coarse", strike.FAST_STEP_NS,    strike.FAST_OPTIONS),
+    "1 ns coarse":  (strike.LEAD_NS, 101.0,   "coarse", strike.FAST_STEP_NS,    strike.FAST.options),
     "1 ns fine":    (strike.LEAD_NS, 101.0,   "fine",   strike.LITERAL_STEP_NS, None),
-    "1 us coarse":  (1010.0,         1100.0,  "coarse", COARSE_STEP_NS,         strike.FAST_OPTIONS),
+    "1 us coarse":  (1010.0,         1100.0,  "coarse", COARSE_STEP_NS,         strike.FAST.options),
     "1 us fine":    (1010.0,         1100.0,  "fine",   COARSE_STEP_NS,         None),
-    "10 us coarse": (10010.0,        10100.0, "coarse", COARSE_STEP_NS,         strike.FAST_OPTIONS),
+    "10 us coarse": (10010.0,        10100.0, "coarse", COARSE_STEP_NS,         strike.FAST.options),
 }
 
 
@@ -508,6 +511,22 @@ def test_simulated_strike_injects_the_charge(tmp_path, polarity, strike_ns, stop
     assert strike.transient(stop_ns, step_ns) in (tmp_path / "run" / "deck.sp").read_text()
 
 
+def test_strike_on_a_net_bridged_to_a_port_injects_the_charge(tmp_path):
+    # At this start a free step ends just short of the coarse pulse's 10 ps corner.
+    # A PWL current source then lost its later corners and injected 5.9% too much.
+    assert EXTRACTED.is_file(), f"{EXTRACTED.relative_to(ROOT)} is missing; run make extract"
+    netlist = read(EXTRACTED)
+    defect = next(defect for defect in defect_set(netlist, read(PLAIN)) if defect.name == "bridge:stack_p:GATE")
+    faults = [Fault("stack_p", "positive"), Fault("stack_p", "negative")]
+    task = strike.FastTask(tmp_path, netlist, inject(netlist, defect), defect, CORNER, strike.history(1),
+                           ["stack_p"], faults, PLAIN_CHARGE, lead_ns=strike.LEAD_NS + 12 * 0.0123)
+    outcome = task.perform(ngspice())
+    assert [judged.fault for judged in outcome.judged] == faults
+    log = (tmp_path / "strikes" / "deck.log").read_text()
+    injected = [float(line.split()[4]) for line in log.splitlines() if line.startswith("result stack_p")]
+    assert injected == [pytest.approx(PLAIN_CHARGE, rel=0.005), pytest.approx(-PLAIN_CHARGE, rel=0.005)]
+
+
 @pytest.mark.parametrize("stop_ns", [1090.0, 1110.0])
 def test_strike_is_read_at_any_stop_time(tmp_path, stop_ns):
     [found] = strike_bench(tmp_path, "positive", 1010.0, stop_ns, "coarse", strike.FAST_STEP_NS)
@@ -519,8 +538,8 @@ def test_strike_at_seven_digits_fails(tmp_path):
 
     At 1.01 us seven digits leave a 1 ps grid that keeps the coarse pulse's times apart and its charge
     within 0.8%, so the bug does not show there. At 10 us the 10 ps grid merges points of the rise,
-    ngspice warns of non-increasing PWL time points and keeps the source at zero, and the run fails on
-    that warning before its result is read. The log's result line still fails the charge check.
+    ngspice warns of non-increasing PWL time points, and the run fails on that warning before its result
+    is read. The log's result line, with the merged points' charge, still fails the charge check.
     """
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "shade", copy / "shade", ignore=shutil.ignore_patterns("__pycache__"))
@@ -540,7 +559,7 @@ def test_strike_at_seven_digits_fails(tmp_path):
 
     log = (folder / "run" / "deck.log").read_text()
     assert "non-increasing PWL time points" in log
-    with pytest.raises(StrikeError, match="injected 0.000 fC against 23.125 fC"):
+    with pytest.raises(StrikeError, match="injected 23.931 fC against 23.125 fC"):
         strike.results(log, folder)
 
 

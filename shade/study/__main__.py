@@ -12,7 +12,7 @@ from shade.characterise import conditions
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
 from shade.characterise.run import RunError, ngspice
-from shade.study import bench, runner, strength, strike, vulnerability
+from shade.study import bench, options, runner, strength, strike, vulnerability
 from shade.study.defects import defect_set
 from shade.study.figures import FigureError
 from shade.study.netlist import NetlistError, read
@@ -21,6 +21,23 @@ from shade.study.production import ProductionError
 FAILURES = (conditions.ConditionsError, DeckError, MeasureError, RunError, runner.StudyError,
             FigureError, NetlistError, ProductionError)
 LEF      = Path("lef/shade33.lef")
+
+# ---------------------------------------------------------------- options of each action
+
+# An option that its action does not read is refused rather than dropped.
+COMMON = {"corner", "config"}
+USES   = {
+    "list":     {"schematic"},
+    "test":     COMMON | {"schematic", "out", "work", "jobs", "only", "sensitivity"},
+    "strike":   COMMON | {"schematic", "out", "work", "jobs", "only", "charge", "strike_q", "area", "density"},
+    "critical": COMMON | {"out", "net", "polarity", "stored", "high", "steps", "switching"},
+    "compare":  COMMON | {"schematic", "out", "work", "jobs", "only", "charge", "strike_q"},
+    "options":  COMMON | {"schematic", "out", "work", "jobs", "only", "charge", "strike_q", "offsets", "storage",
+                          "high", "steps"},
+    "strength": COMMON | {"out", "work", "jobs", "storage", "high", "steps"},
+    "seu":      {"jobs", "storage", "strength"},
+    "defects":  {"jobs", "schematic", "out", "area", "strength", "committed"},
+}
 
 
 def lef_area(cell, lef=LEF):
@@ -115,6 +132,27 @@ def signoff_bench(args, command):
     return 0
 
 
+def compare_options(args, corner, out, command):
+    """The strike option sets side by side on the named cells at several strike starts."""
+    netlist = read(args.netlist)
+    schematic = read(args.schematic) if args.schematic else None
+    defects = defect_set(netlist, schematic)
+    runner.select(defects, args.only or [])
+    cells = vulnerability.cells_of(netlist, defects, set(args.only or []))
+    nets = strike.struck_nets(netlist, args.strike_q)
+    report = options.compare(netlist, cells, corner, args.work or out / "work", args.jobs, nets, args.charge * 1e-15,
+                             args.offsets, args.storage or [], args.high * 1e-15, args.steps)
+    options.write_report(out / "options.toml", report, command, args.netlist, args.charge * 1e-15)
+    for result in report.results:
+        print(f"study: {result.method.name}: {len(result.stalls)} stalls, {len(result.verdicts)} verdicts, "
+              f"{result.cpu_a_verdict:.4f} CPU s a verdict")
+    for text in report.differences + report.critical:
+        print(f"study: differs: {text}")
+    print(f"study: {len(report.differences)} differing verdicts and {len(report.critical)} differing searches "
+          f"against {options.REFERENCE.name}, report in {out / 'options.toml'}")
+    return 0
+
+
 def compare(args, corner, out, command):
     """Both strike methods side by side on the defect-free cell and the named or escaped defects."""
     netlist = read(args.netlist)
@@ -143,8 +181,7 @@ def compare(args, corner, out, command):
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m shade.study", description="defect study of a latch")
-    parser.add_argument("action", choices=["list", "test", "strike", "critical", "compare", "strength", "seu",
-                                           "defects"])
+    parser.add_argument("action", choices=list(USES))
     parser.add_argument("netlist", nargs="?", help="latch netlist; seu and defects take it from signoff")
     parser.add_argument("--schematic", help="CDL whose s terminal breaks a tie of the source rule")
     parser.add_argument("--corner", default="tt")
@@ -153,6 +190,9 @@ def main():
     parser.add_argument("--work", help="run folders (default: OUT/work)")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--only", action="append", help="one defect; repeat for more (default: all)")
+    parser.add_argument("--sensitivity", type=float,
+                        help="also test with every D edge of the hold phase moved by this many ns")
+    parser.add_argument("--offsets", type=int, default=10, help="strike starts of the options comparison")
     parser.add_argument("--charge", type=float, help="strike charge in fC")
     parser.add_argument("--strike-q", action="store_true", help="strike Q too, as in a hardened latch")
     parser.add_argument("--area", type=float, help="cell area in um2 (default: from lef/shade33.lef)")
@@ -172,6 +212,11 @@ def main():
 
     try:
         command = shlex.join(["python", "-m", "shade.study"] + sys.argv[1:])
+        unused = [name for name, value in vars(args).items()
+                  if name not in ("action", "netlist") and name not in USES[args.action]
+                  and value != parser.get_default(name)]
+        if unused:
+            raise runner.StudyError(f"{args.action} does not use --{unused[0].replace('_', '-')}")
         if args.action in ("seu", "defects"):
             return signoff_bench(args, command)
         if not args.netlist:
@@ -190,25 +235,32 @@ def main():
             return critical(args, corner, out)
         if args.action == "strength":
             return measure_strength(args, corner, out, command)
-        if args.action in ("strike", "compare"):
+        if args.action in ("strike", "compare", "options"):
             if args.charge is None:
                 raise runner.StudyError("give the strike charge with --charge")
             if args.action == "compare":
                 return compare(args, corner, out, command)
+            if args.action == "options":
+                return compare_options(args, corner, out, command)
             area = args.area or lef_area(read(args.netlist).name)
             study = vulnerability.vulnerability_study(args.netlist, corner, args.work or out / "work", args.jobs,
                                                       args.charge * 1e-15, area, args.density, args.schematic,
-                                                      args.strike_q)
+                                                      args.strike_q, args.only)
             vulnerability.write_table(out / "strikes.csv", study)
             vulnerability.write_summary(out / "strikes.toml", study, command, args.netlist)
             print(f"study: {study.production.cell} at {corner.name}: DC {100 * study.production.dc:.2f}%, "
                   f"SEV {100 * study.sev:.2f}%, PTVF {100 * study.ptvf:.2f}%, SEV_eff {100 * study.sev_eff:.2f}%, "
                   f"{study.verdicts} strike verdicts, ngspice {study.cpu_seconds:.1f} CPU s, tables in {out}")
             return 0
-        outcome = runner.production_test(args.netlist, corner_named(args.corner, args.config),
-                                      args.work or out / "work", args.jobs, args.schematic, args.only)
+        work = Path(args.work) if args.work else out / "work"
+        outcome = runner.production_test(args.netlist, corner, work, args.jobs, args.schematic, args.only)
+        shifted = None
+        if args.sensitivity is not None:
+            shifted = runner.production_test(args.netlist, corner, work / "shifted", args.jobs, args.schematic,
+                                             args.only, args.sensitivity)
+            runner.write_table(out / "defects_shifted.csv", shifted)
         runner.write_table(out / "defects.csv", outcome)
-        runner.write_summary(out / "summary.toml", outcome, command, args.netlist)
+        runner.write_summary(out / "summary.toml", outcome, command, args.netlist, shifted)
     except FAILURES as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
@@ -216,6 +268,10 @@ def main():
     detected = sum(outcome.detections.values())
     print(f"study: {outcome.cell} at {outcome.corner}: {detected} of {len(outcome.rows)} defects detected, "
           f"DC {100 * outcome.dc:.2f}%, ngspice {outcome.cpu_seconds:.1f} CPU s, tables in {out}")
+    if shifted:
+        names = runner.marginal(outcome, shifted)
+        print(f"study: with the hold-phase D edges moved by {args.sensitivity:g} ns, {len(names)} marginal "
+              f"defects{': ' if names else ''}{' '.join(names)}")
     return 0
 
 

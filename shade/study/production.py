@@ -2,6 +2,7 @@
 # production.py : exhaustive production test of a latch
 # ----------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -9,19 +10,34 @@ import numpy as np
 
 from shade.characterise import deck
 from shade.characterise.measure import MeasureError, read_waveforms
+from shade.characterise.run import FAILURES, RunError, Task, run
 
 PERIOD_NS    = 20.0
 EDGE_NS      = 0.1
 RAIL_OHMS    = 10.0
 LOAD_F       = 10e-15
-WRITE_NS     = 2.0      # D takes the new value this long after GATE rises
-AWAY_NS      = 0.3      # D turns opposite this long after GATE falls
-RETURN_NS    = 0.3      # D returns to the stored value this long before GATE rises
-WRITTEN      = (0, 1, 0)
+WRITE_NS     = 2.0          # a write while open: D takes the new value this long after GATE rises
+AWAY_NS      = 0.3          # D turns opposite this long after GATE falls
+BACK_NS      = (1.0, 1.5)   # D back at the stored value over this stretch after GATE falls
+RETURN_NS    = 0.3          # before a write while open, D returns this long before GATE rises
 STEP_NS      = 0.05
 SEED         = 1
 PORTS        = ("Q", "D", "GATE", "VDD", "VSS")
 WAVEFORM     = "q.txt"
+
+# Each value is held after a write while GATE is high and after a write as
+# GATE opens, the first value coming from the operating point.
+START        = "start"
+WHILE_OPEN   = "while open"
+AS_OPENING   = "as opening"
+WRITES       = ((0, START), (1, WHILE_OPEN), (0, WHILE_OPEN), (1, AS_OPENING), (0, AS_OPENING))
+
+
+# When gmin and source stepping fail, ngspice finds the operating point by a
+# transient from zero and says so in these lines. A bridge that joins two nets
+# held only by off devices does that, and the point it finds is accepted.
+FALLBACK_LINES = re.compile(r"^\s*Warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$", re.I)
+FALLBACK_DONE  = re.compile(r"^\s*Note: Transient op finished successfully\s*$", re.I | re.M)
 
 
 class ProductionError(Exception):
@@ -37,25 +53,46 @@ def detected(longest_ns, period_ns=PERIOD_NS):
 
 @dataclass
 class Sequence:
-    """GATE and D of the test, as edges of (start in ns, new level)."""
-    written:   tuple = WRITTEN
-    period_ns: float = PERIOD_NS
-    gate:      list = field(init=False, default_factory=list)
-    data:      list = field(init=False, default_factory=list)
+    """GATE and D of the test, as edges of (start in ns, new level).
+
+    Every D edge while GATE is low moves by hold_shift_ns, the test's sensitivity option.
+    """
+    writes:        tuple = WRITES
+    period_ns:     float = PERIOD_NS
+    hold_shift_ns: float = 0.0
+    gate:          list = field(init=False, default_factory=list)
+    data:          list = field(init=False, default_factory=list)
 
     def __post_init__(self):
-        half = self.period_ns / 2
-        level = self.written[0]
-        for cycle, value in enumerate(self.written):
+        if self.writes[0][1] != START or any(mode not in (WHILE_OPEN, AS_OPENING) for _, mode in self.writes[1:]):
+            raise ProductionError(f"the first write must come from the operating point, then {WHILE_OPEN} "
+                                  f"or {AS_OPENING}: {self.writes}")
+        if any(value == self.writes[cycle][0] for cycle, (value, _) in enumerate(self.writes[1:])):
+            raise ProductionError(f"each write must change the stored value: {self.writes}")
+        # D edges stay clear of GATE's edges
+        least, most = EDGE_NS - AWAY_NS, RETURN_NS - EDGE_NS
+        if not least - 1e-9 <= self.hold_shift_ns <= most + 1e-9:
+            raise ProductionError(f"a hold shift of {self.hold_shift_ns:g} ns moves a D edge onto a GATE edge; "
+                                  f"it must lie within {least:g} to {most:g} ns")
+
+        half, shift = self.period_ns / 2, self.hold_shift_ns
+        for cycle, (value, mode) in enumerate(self.writes):
             start = cycle * self.period_ns
             if cycle:
                 self.gate.append((start, 1))
-            if value != level:
+            if mode == WHILE_OPEN:
                 self.data.append((start + WRITE_NS, value))
             self.gate.append((start + half, 0))
-            self.data.append((start + half + AWAY_NS, 1 - value))
-            self.data.append((start + self.period_ns - RETURN_NS, value))
-            level = value
+            self.data += [(start + half + AWAY_NS + shift, 1 - value),
+                          (start + half + BACK_NS[0] + shift, value),
+                          (start + half + BACK_NS[1] + shift, 1 - value)]
+            following = self.writes[cycle + 1][1] if cycle + 1 < len(self.writes) else None
+            if following == WHILE_OPEN:
+                self.data.append((start + self.period_ns - RETURN_NS + shift, value))
+
+    @property
+    def written(self):
+        return tuple(value for value, _ in self.writes)
 
     @property
     def stop_ns(self):
@@ -89,6 +126,28 @@ class Sequence:
                 output = data
                 changes.append((time, output))
         return changes
+
+
+# ---------------------------------------------------------------- runs
+
+def failure_lines(log):
+    return [line for line in log.splitlines() if FAILURES.match(line)]
+
+
+def fallback_only(log, lines=None):
+    """True when the failure lines are the operating point's fallback, which finished."""
+    lines = failure_lines(log) if lines is None else lines
+    return bool(lines) and all(FALLBACK_LINES.match(line) for line in lines) and bool(FALLBACK_DONE.search(log))
+
+
+def run_study(task, program, simulate=run):
+    """An ngspice run whose operating point may come from the transient fallback."""
+    try:
+        return simulate(task, program)
+    except RunError as error:
+        if not error.log or not fallback_only(error.log):
+            raise
+        return error.log
 
 
 # ---------------------------------------------------------------- deck

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from shade.characterise.run import Task, run, run_all
+from shade.characterise.run import Task, run_all
 from shade.study import production
 from shade.study.defects import defect_set, inject
 from shade.study.figures import defect_coverage
@@ -27,12 +27,13 @@ class DefectTask:
     folder:  Path
     defect:  str
     netlist: str
-    deck:    str
-    vdd:     float
+    deck:     str
+    vdd:      float
+    sequence: production.Sequence
 
     def perform(self, program):
-        run(Task(self.folder, self.deck, files={NETLIST: self.netlist}), program)
-        return production.verdict(self.folder, self.vdd)
+        production.run_study(Task(self.folder, self.deck, files={NETLIST: self.netlist}), program)
+        return production.verdict(self.folder, self.vdd, self.sequence)
 
 
 @dataclass
@@ -43,11 +44,12 @@ class Row:
 
 @dataclass
 class Outcome:
-    cell:        str
-    corner:      str
-    clean:       production.Verdict
-    rows:        list
-    cpu_seconds: float
+    cell:          str
+    corner:        str
+    clean:         production.Verdict
+    rows:          list
+    cpu_seconds:   float
+    hold_shift_ns: float = 0.0
 
     @property
     def detections(self):
@@ -58,14 +60,14 @@ class Outcome:
         return defect_coverage(self.detections)
 
 
-def tasks_of(netlist, defects, corner, work):
+def tasks_of(netlist, defects, corner, work, sequence):
     work = Path(work).resolve()
     texts = [(CLEAN, inject(netlist))] + [(defect.name, inject(netlist, defect)) for defect in defects]
     tasks = []
     for number, (name, text) in enumerate(texts):
         folder = work / f"{number:03d}"
-        bench = production.bench_deck(netlist, folder / NETLIST, corner)
-        tasks.append(DefectTask(folder, name, text, bench, corner.vdd))
+        bench = production.bench_deck(netlist, folder / NETLIST, corner, sequence)
+        tasks.append(DefectTask(folder, name, text, bench, corner.vdd, sequence))
     return tasks
 
 
@@ -79,13 +81,14 @@ def select(defects, only):
     return [defect for defect in defects if defect.name in only]
 
 
-def production_test(netlist_path, corner, work, jobs, schematic_path=None, only=None):
+def production_test(netlist_path, corner, work, jobs, schematic_path=None, only=None, hold_shift_ns=0.0):
     """Tests the defect-free cell and every defect; the defect-free cell must pass."""
     netlist = read(netlist_path)
     production.check_ports(netlist)
     schematic = read(schematic_path) if schematic_path else None
     defects = select(defect_set(netlist, schematic), only)
-    tasks = tasks_of(netlist, defects, corner, work)
+    sequence = production.Sequence(hold_shift_ns=hold_shift_ns)
+    tasks = tasks_of(netlist, defects, corner, work, sequence)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     verdicts = run_all(tasks, jobs)
@@ -97,7 +100,15 @@ def production_test(netlist_path, corner, work, jobs, schematic_path=None, only=
         raise StudyError(f"the defect-free {netlist.name} fails the test: Q is wrong for "
                          f"{clean.longest_ns:.3f} ns from {clean.from_ns:.3f} ns")
     rows = [Row(task.defect, found) for task, found in zip(tasks[1:], verdicts[1:])]
-    return Outcome(netlist.name, corner.name, clean, rows, cpu)
+    return Outcome(netlist.name, corner.name, clean, rows, cpu, hold_shift_ns)
+
+
+def marginal(nominal, shifted):
+    """Defects whose verdict differs between the nominal test and one with its hold-phase D edges moved."""
+    before, after = nominal.detections, shifted.detections
+    if set(before) != set(after):
+        raise StudyError("the nominal and the shifted test hold different defects")
+    return [name for name in before if before[name] != after[name]]
 
 
 # ---------------------------------------------------------------- reports
@@ -121,7 +132,7 @@ def write_table(path, outcome):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_summary(path, outcome, command, netlist_path):
+def write_summary(path, outcome, command, netlist_path, shifted=None):
     detected = sum(outcome.detections.values())
     pairs = [
         ("command",                      f'"{command}"'),
@@ -136,6 +147,14 @@ def write_summary(path, outcome, command, netlist_path):
         ("defect_free_longest_wrong_ns", f"{outcome.clean.longest_ns:.3f}"),
         ("ngspice_cpu_seconds",          f"{outcome.cpu_seconds:.1f}"),
     ]
+    if shifted:
+        names = marginal(outcome, shifted)
+        pairs += [
+            ("hold_shift_ns",                f"{shifted.hold_shift_ns:g}"),
+            ("shifted_detected",             f"{sum(shifted.detections.values())}"),
+            ("marginal",                     "[" + ", ".join(f'"{name}"' for name in names) + "]"),
+            ("shifted_ngspice_cpu_seconds",  f"{shifted.cpu_seconds:.1f}"),
+        ]
     write_pairs(path, f"production test of {outcome.cell}", pairs)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from shade.characterise import deck
 from shade.characterise.measure import MeasureError, read_waveforms
-from shade.characterise.run import FAILURES, RunError, Task, run
+from shade.characterise.run import RunError, Task, run
 from shade.study import production
 from shade.study.defects import OPEN_NET
 
@@ -28,7 +28,7 @@ LEAD_NS           = 1.0        # quiet time before a strike from the settled sta
 END_MARGIN_NS     = 0.01
 LITERAL_STEP_NS   = 1.0        # largest time step of the literal method
 FAST_STEP_NS      = 50.0       # PWL corners still force steps at every edge and strike point
-FAST_OPTIONS      = "trtol=7"  # ngspice's default truncation factor, against 1 in the characteriser
+SETTLE_OPTIONS    = "trtol=7"  # ngspice's default truncation factor, against 1 in the characteriser
 POLARITIES        = ("positive", "negative")
 SETTLED           = "settled.txt"
 RAMP_NS           = 200.0
@@ -44,6 +44,28 @@ STALL_LINES = re.compile(r"^\s*(doAnalyses: TRAN:\s+Timestep too small.*"
 
 class StrikeError(MeasureError):
     pass
+
+
+class Stalled(StrikeError):
+    pass
+
+
+# ---------------------------------------------------------------- methods
+
+@dataclass(frozen=True)
+class Method:
+    """ngspice options over the characteriser's, pulse and largest step of the strike runs."""
+    name:    str
+    options: object         # str, or None for the characteriser's options alone
+    points:  str
+    step_ns: float
+
+
+# A strike that drives a net more than 1 V past a rail stalled ngspice now and
+# then at trtol=7 alone, and the repeat at the characteriser's options stalled
+# too. reltol=1e-3 on top of trtol=7 stalled neither (doc/study.rst, section 11).
+FAST     = Method("fast",      "trtol=7 reltol=1e-3", "coarse", FAST_STEP_NS)
+REPEAT   = Method("repeat",    "trtol=7 reltol=1e-3", "fine",   LITERAL_STEP_NS)
 
 
 # ---------------------------------------------------------------- pulse
@@ -165,9 +187,13 @@ def hold_from(written):
 
 
 def strike_sources(nets):
+    # The strike is a voltage PWL through a transconductance of 1 A/V. ngspice 45 drops
+    # every later corner of a current source's PWL once a free step ends just short of
+    # one, which gave a strike up to 5.9% more charge. A voltage source keeps them all.
     lines = []
     for index, net in enumerate(nets):
-        lines += [f"istrike{index} 0 strike{index} pwl(0 0 1 0)",
+        lines += [f"vshape{index} shape{index} 0 pwl(0 0 1 0)",
+                  f"gstrike{index} 0 strike{index} shape{index} 0 1",
                   f"vsense{index} strike{index} {node(net)} 0"]
     return lines
 
@@ -199,9 +225,9 @@ def struck_run(nets, fault, charge, strike_ns, stop_ns, points, step_ns):
         raise StrikeError(f"{fault.net} is not a struck net")
     index = nets.index(fault.net)
     values = pwl_text(pulse(fault.sign * charge, strike_ns * 1e-9, points))
-    return ([f"alter @istrike{index}[pwl] = [ {values} ]", transient(stop_ns, step_ns)] +
+    return ([f"alter @vshape{index}[pwl] = [ {values} ]", transient(stop_ns, step_ns)] +
             measure_lines(f"{fault.net} {fault.polarity} {charge!r}", index, strike_ns, stop_ns) +
-            [f"alter @istrike{index}[pwl] = [ 0 0 1 0 ]"])
+            [f"alter @vshape{index}[pwl] = [ 0 0 1 0 ]"])
 
 
 def literal_deck(netlist, netlist_path, corner, written, nets, fault, charge, points="fine"):
@@ -221,7 +247,7 @@ def settle_deck(netlist, netlist_path, corner, written, nets_saved, settle_ns):
     """The write and the settle, saving every net's last voltage."""
     stop_ns = hold_from(written) + settle_ns
     vectors = " ".join(f"v({node(net)})" for net in nets_saved)
-    return "\n".join(common(netlist, netlist_path, corner, f"{netlist.name} write and settle", FAST_OPTIONS) +
+    return "\n".join(common(netlist, netlist_path, corner, f"{netlist.name} write and settle", SETTLE_OPTIONS) +
                      write_sources(written, corner.vdd) + [
         ".control",
         "set wr_singlescale",
@@ -236,25 +262,25 @@ def settle_deck(netlist, netlist_path, corner, written, nets_saved, settle_ns):
     ])
 
 
-def fast_deck(netlist, netlist_path, corner, stored, nets, faults, charge, settled, window_ns, points,
-              options=FAST_OPTIONS, step_ns=FAST_STEP_NS):
+def fast_deck(netlist, netlist_path, corner, stored, nets, faults, charge, settled, window_ns, method=FAST,
+              lead_ns=LEAD_NS):
     """Every strike of one stored value from the settled voltages, after an unstruck run."""
     opposite = 1 - stored
     start = " ".join(f"v({node(net)})={voltage!r}" for net, voltage in settled.items())
-    strike_ns = LEAD_NS
-    stop_ns = LEAD_NS + window_ns
+    strike_ns = lead_ns
+    stop_ns = lead_ns + window_ns
     saved = " ".join(["v(q)"] + [f"i(vsense{index})" for index in range(len(nets))])
     return "\n".join(common(netlist, netlist_path, corner, f"{netlist.name} strikes from the settled state",
-                             options) + [
+                             method.options) + [
         "vgate gate 0 0",
         f"vd d 0 {opposite * corner.vdd:g}",
     ] + strike_sources(nets) + [
         f".ic {start}",
         ".control",
         f"save {saved}",
-    ] + unstruck_run(strike_ns, stop_ns, step_ns) +
+    ] + unstruck_run(strike_ns, stop_ns, method.step_ns) +
         [line for fault in faults
-         for line in struck_run(nets, fault, charge, strike_ns, stop_ns, points, step_ns)] +
+         for line in struck_run(nets, fault, charge, strike_ns, stop_ns, method.points, method.step_ns)] +
         ["quit", ".endc", ".end", ""])
 
 
@@ -348,9 +374,14 @@ def results(log, where, stalls=False):
 
 
 def stall_only(error):
-    """True when every failure line of a run's log comes from transients that stopped short."""
-    lines = [line for line in error.log.splitlines() if FAILURES.match(line)]
-    return bool(lines) and all(STALL_LINES.match(line) for line in lines)
+    """True when the failure lines of a run's log come from transients that stopped short.
+
+    The operating point's fallback may stand beside them, when it finished.
+    """
+    lines = production.failure_lines(error.log)
+    stalls = [line for line in lines if STALL_LINES.match(line)]
+    rest = [line for line in lines if not STALL_LINES.match(line)]
+    return bool(stalls) and (not rest or production.fallback_only(error.log, rest))
 
 
 @dataclass
@@ -365,8 +396,9 @@ class StateOutcome:
     stored:   int
     lost:     bool          # the unstruck run ends wrong
     judged:   list
-    repeated: list = field(default_factory=list)    # stalled strikes made again with the fine pulse
+    repeated: list = field(default_factory=list)    # stalled strikes made again by the repeat method
     settled:  dict = field(default_factory=dict)    # net voltages before the strikes, from the fast method
+    stalled:  list = field(default_factory=list)    # stalled strikes left without a verdict, with no repeat
 
 
 def judge(stored, strikes, vdd):
@@ -451,8 +483,10 @@ class FastTask:
     faults:    list
     charge:    float
     settle_ns: float = LITERAL_SETTLE_NS
-    points:    str = "coarse"
+    method:    Method = FAST
     window_ns: float = None
+    repeat:    object = REPEAT      # Method of a stalled strike's second run; None leaves it stalled
+    lead_ns:   float = LEAD_NS
 
     @property
     def stored(self):
@@ -469,36 +503,39 @@ class FastTask:
         folder = self.place()
         nets = saved_nets(self.netlist, self.defect)
         settle = folder / "settle"
-        run(Task(settle, settle_deck(self.netlist, folder / "latch.spice", self.corner, self.written, nets,
-                                     self.settle_ns)), program)
+        production.run_study(Task(settle, settle_deck(self.netlist, folder / "latch.spice", self.corner,
+                                                      self.written, nets, self.settle_ns)), program, run)
         return settled_voltages(settle, nets)
 
-    def strike(self, program, settled, faults, charge, name="strikes"):
-        """Every fault from the settled state; a stalled strike is made again with the fine pulse."""
+    def deck(self, settled, faults, charge, method):
         folder = Path(self.folder).resolve()
-        window = self.window_ns or window_of(self.defect)
-        strikes = folder / name
-        bench = fast_deck(self.netlist, folder / "latch.spice", self.corner, self.stored, self.nets, faults,
-                          charge, settled, window, self.points)
+        return fast_deck(self.netlist, folder / "latch.spice", self.corner, self.stored, self.nets, faults, charge,
+                         settled, self.window_ns or window_of(self.defect), method, self.lead_ns)
+
+    def strike(self, program, settled, faults, charge, name="strikes"):
+        """Every fault from the settled state; a stalled strike is made again by the repeat method."""
+        strikes = Path(self.folder).resolve() / name
         try:
-            log = run(Task(strikes, bench), program)
+            log = run(Task(strikes, self.deck(settled, faults, charge, self.method)), program)
         except RunError as error:
-            if not stall_only(error):
+            if not (stall_only(error) or production.fallback_only(error.log)):
                 raise
             log = error.log
         found, stalled = results(log, strikes, stalls=True)
         aborted = len(re.findall(r"^\s*tran simulation\(s\) aborted", log, re.M))
         if aborted != len(stalled):
             raise StrikeError(f"{strikes}: {aborted} transients stopped short and {len(stalled)} results lack Q")
-        for number, fault in enumerate(stalled):
-            again = strikes.parent / f"{name}_again{number:02d}"
-            retry = fast_deck(self.netlist, folder / "latch.spice", self.corner, self.stored, self.nets, [fault],
-                              charge, settled, window, "fine", options=None, step_ns=LITERAL_STEP_NS)
-            found.append(results(run(Task(again, retry), program), again)[1])
-        if len(found) != len(faults) + 1:
-            raise StrikeError(f"{strikes}: {len(found)} results for {len(faults) + 1} runs")
+        if self.repeat is not None:
+            for number, fault in enumerate(stalled):
+                again = strikes.parent / f"{name}_again{number:02d}"
+                retry = self.deck(settled, [fault], charge, self.repeat)
+                found.append(results(production.run_study(Task(again, retry), program, run), again)[1])
+        left = [] if self.repeat is not None else stalled
+        if len(found) + len(left) != len(faults) + 1:
+            raise StrikeError(f"{strikes}: {len(found) + len(left)} results for {len(faults) + 1} runs")
         outcome = judge(self.stored, found, self.corner.vdd)
-        outcome.repeated = [fault.name for fault in stalled]
+        outcome.repeated = [fault.name for fault in stalled] if self.repeat is not None else []
+        outcome.stalled = left
         return outcome
 
     def perform(self, program):
@@ -529,7 +566,7 @@ class LiteralTask:
         folder = Path(self.folder).resolve()
         bench = literal_deck(self.netlist, folder / "latch.spice", self.corner, self.written, self.nets,
                              self.fault, self.charge, self.points)
-        log = run(Task(folder, bench, files={"latch.spice": self.text}), program)
+        log = production.run_study(Task(folder, bench, files={"latch.spice": self.text}), program, run)
         found = results(log, folder)
         if len(found) != 1:
             raise StrikeError(f"{folder}: {len(found)} results for one run")
@@ -543,6 +580,8 @@ def critical_charge(task, program, fault, low, high, steps, settled=None):
 
     def upsets_at(charge):
         outcome = task.strike(program, settled, [fault], charge, name=f"search{next(count):02d}")
+        if outcome.stalled:
+            raise Stalled(f"{task.folder}: the strike of {charge * 1e15:g} fC stalled")
         if outcome.lost:
             raise StrikeError(f"{task.folder}: the cell loses stored {task.stored} unstruck")
         return outcome.judged[0].upset

@@ -1,0 +1,293 @@
+# ----------------------------------------------------------------------------
+# test_study_paths.py : study reports, command exits and strike bookkeeping
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from shade.characterise import deck
+from shade.characterise.run import RunError
+from shade.study import strength, strike, vulnerability
+from shade.study.defects import inject
+from shade.study.netlist import read
+from shade.study.strike import Fault, Judged, StateOutcome, Strike, StrikeError
+
+TESTS    = Path(__file__).resolve().parent
+ROOT     = TESTS.parent
+TINY     = TESTS / "cases" / "study" / "tiny_latch.cdl"
+CORNER   = deck.Corner("tt", "tt", 3.3, 25, "shade33_tt_3p30V_25C")
+VDD      = 3.3
+CHARGE   = 23.125e-15
+SETTLED  = {"Q": VDD, "gate_n": VDD, "d_n": 0.0, "store": 0.0}
+
+POSITIVE = Fault("store", "positive")
+NEGATIVE = Fault("store", "negative")
+
+
+def study(*arguments):
+    return subprocess.run([sys.executable, "-m", "shade.study", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+# ---------------------------------------------------------------- strength report
+
+# Each value prints exactly at four decimals in fC, and every pair of fields differs.
+STORES = [
+    strength.Store("store", 1, "positive", (10.9375e-15, 11.5625e-15), (8.0e-15, 8.5e-15),
+                   8.3e-15, 1.6, 0.0),
+    strength.Store("store_n", 0, "negative", (12.5e-15, 13.125e-15), (9.0e-15, 9.25e-15),
+                   9.1e-15, 1.7, 3.3),
+]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_writes_each_charge_to_its_own_field(tmp_path, order):
+    stores = [STORES[index] for index in order]
+    path = tmp_path / "strength.toml"
+    charge = strength.write_report(path, stores, "python -m shade.study strength x", "x.cdl", CORNER,
+                                   40e-15, 3)
+    report = tomllib.loads(path.read_text())
+
+    written = {table["net"]: table for table in report["store"]}
+    assert [table["net"] for table in report["store"]] == [store.net for store in stores]
+    for store in stores:
+        table = written[store.net]
+        assert table["held_fc"] == pytest.approx(store.driven[0] * 1e15, abs=1e-9)
+        assert table["critical_fc"] == pytest.approx(store.driven[1] * 1e15, abs=1e-9)
+        assert table["undriven_held_fc"] == pytest.approx(store.undriven[0] * 1e15, abs=1e-9)
+        assert table["undriven_critical_fc"] == pytest.approx(store.undriven[1] * 1e15, abs=1e-9)
+        assert (table["stored"], table["polarity"]) == (store.stored, store.polarity)
+
+    assert report["q_strike_fc"] == pytest.approx(26.25, rel=1e-12)
+    assert charge == pytest.approx(26.25e-15, rel=1e-12)
+    assert (report["search_high_fc"], report["search_steps"]) == (40, 3)
+
+
+# ---------------------------------------------------------------- command line
+
+def test_critical_command_prints_the_bracket_and_exits_zero(tmp_path):
+    finished = study("critical", TINY, "--net", "store", "--polarity", "positive", "--stored", 1,
+                     "--high", 40, "--steps", 3, "--out", tmp_path)
+    assert finished.returncode == 0, finished.stderr
+    found = re.search(r"held at (\S+) fC, upset at (\S+) fC after 3 steps", finished.stdout)
+    assert found
+    held, upset = (float(text) for text in found.groups())
+    assert upset - held == pytest.approx(40 / 2 ** 3, abs=1e-4)
+
+
+def test_critical_command_whose_upper_charge_holds_exits_one(tmp_path):
+    finished = study("critical", TINY, "--net", "store", "--polarity", "positive", "--stored", 1,
+                     "--high", 2, "--steps", 3, "--out", tmp_path)
+    assert finished.returncode == 1
+    [line] = finished.stderr.strip().splitlines()
+    assert line.startswith("study: ") and "does not upset" in line
+
+
+def test_test_command_writes_only_the_named_defect(tmp_path):
+    finished = study("test", TINY, "--only", "bridge:store:VSS", "--out", tmp_path, "--jobs", 2)
+    assert finished.returncode == 0, finished.stderr
+    rows = (tmp_path / "defects.csv").read_text().splitlines()[2:]
+    assert [row.split(",")[:2] for row in rows] == [["bridge:store:VSS", "1"]]
+    summary = tomllib.loads((tmp_path / "summary.toml").read_text())
+    assert summary["defect_count"] == 1
+
+
+def test_strike_command_studies_only_the_named_defects(tmp_path):
+    named = ["bridge:gate_n:VDD", "bridge:store:VSS"]
+    finished = study("strike", TINY, "--charge", 23.125, "--area", 31.0464, "--only", named[0], "--only", named[1],
+                     "--out", tmp_path, "--jobs", 2)
+    assert finished.returncode == 0, finished.stderr
+    rows = [line.split(",") for line in (tmp_path / "strikes.csv").read_text().splitlines()[2:]]
+    assert [row[:2] for row in rows] == [[named[0], "0"], [named[1], "1"]]
+    summary = tomllib.loads((tmp_path / "strikes.toml").read_text())
+    assert (summary["defect_count"], summary["escapes"]) == (2, 1)
+    struck = {folder.name for folder in (tmp_path / "work" / "fast").iterdir()}
+    assert struck == {"000", "001"}
+
+
+def test_strike_command_with_an_unknown_defect_stops(tmp_path):
+    finished = study("strike", TINY, "--charge", 23.125, "--area", 31.0464, "--only", "bridge:gate_n:VPP",
+                     "--out", tmp_path)
+    assert finished.returncode == 1
+    assert finished.stderr.strip() == "study: no defect named bridge:gate_n:VPP"
+    assert not (tmp_path / "strikes.csv").exists()
+
+
+@pytest.mark.parametrize("arguments, option", [
+    (["test", TINY, "--charge", 20], "--charge"),
+    (["test", TINY, "--strength", "x.toml"], "--strength"),
+    (["list", TINY, "--out", "x"], "--out"),
+    (["critical", TINY, "--net", "store", "--polarity", "positive", "--stored", 1, "--jobs", 2], "--jobs"),
+    (["strike", TINY, "--charge", 20, "--storage", "store"], "--storage"),
+    (["compare", TINY, "--charge", 20, "--sensitivity", 0.2], "--sensitivity"),
+    (["strength", TINY, "--storage", "store", "--strike-q"], "--strike-q"),
+    (["seu", "--strength", "x.toml", "--out", "x"], "--out"),
+    (["defects", "--strength", "x.toml", "--density", 2], "--density"),
+])
+def test_option_that_the_action_does_not_read_is_refused(tmp_path, arguments, option):
+    finished = study(*arguments)
+    assert finished.returncode == 1
+    assert finished.stderr.strip() == f"study: {arguments[0]} does not use {option}"
+
+
+# ---------------------------------------------------------------- fake ngspice
+
+class Runs:
+    """Stands in for strike.run, answering each run folder by name; nothing is written."""
+
+    def __init__(self, answers):
+        self.answers = answers
+        self.folders = []
+
+    def __call__(self, task, program):
+        name = Path(task.folder).name
+        self.folders.append(name)
+        answer = self.answers[name]
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+
+UNSTRUCK = "result none none 0 0 3.3 3.3\n"
+HELD     = "result store positive 2.3125e-14 2.3125E-14 3.3 3.3\n"
+FLIPPED  = "result store negative 2.3125e-14 -2.3125E-14 0.1 0.1\n"
+
+# the form of test_study_strike.py, with the stalled fault's result line lacking Q
+STALL = """doAnalyses: TRAN:  Timestep too small; time = 1.01071e-09, timestep = 1.25e-20: trouble with node "vdd"
+tran simulation(s) aborted
+Error: measure  early  find(AT) : out of interval
+Error: measure  final  find(AT) : out of interval
+Error: &early: no such variable.
+Error: &final: no such variable.
+result store negative 2.3125e-14 -2.3125E-14
+"""
+
+
+def stalled():
+    return RunError("ngspice stalled", UNSTRUCK + HELD + STALL)
+
+
+# ---------------------------------------------------------------- literal method
+
+def literal_task(folder):
+    netlist = read(TINY)
+    return strike.LiteralTask(folder, netlist, inject(netlist), CORNER, strike.history(1), ["store"],
+                              POSITIVE, CHARGE)
+
+
+def test_literal_run_reads_its_result_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(strike, "run", Runs({"run": "result store positive 2.3125e-14 2.31e-14 0.1 3.2\n"}))
+    found = literal_task(tmp_path / "run").perform("ngspice")
+    assert found == Strike(POSITIVE, 2.31e-14, 0.1, 3.2)
+
+
+@pytest.mark.parametrize("log, count", [("", 0), (HELD + HELD, 2)])
+def test_literal_run_without_one_result_line_fails(tmp_path, monkeypatch, log, count):
+    monkeypatch.setattr(strike, "run", Runs({"run": log}))
+    with pytest.raises(StrikeError, match=f"{count} results for one run"):
+        literal_task(tmp_path / "run").perform("ngspice")
+
+
+# ---------------------------------------------------------------- fast method
+
+def fast_task(folder):
+    netlist = read(TINY)
+    return strike.FastTask(folder, netlist, inject(netlist), None, CORNER, strike.history(1), ["store"],
+                           [POSITIVE, NEGATIVE], CHARGE)
+
+
+def test_stalled_strike_takes_the_verdict_of_its_repeat(tmp_path, monkeypatch):
+    runs = Runs({"strikes": stalled(), "strikes_again00": UNSTRUCK + FLIPPED})
+    monkeypatch.setattr(strike, "run", runs)
+    outcome = fast_task(tmp_path).strike("ngspice", SETTLED, [POSITIVE, NEGATIVE], CHARGE)
+    assert runs.folders == ["strikes", "strikes_again00"]
+    assert outcome.repeated == ["store:negative"]
+    assert not outcome.lost
+    assert outcome.judged == [Judged(POSITIVE, False, False), Judged(NEGATIVE, True, True)]
+
+
+def test_repeat_that_stalls_again_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(strike, "run", Runs({"strikes": stalled(), "strikes_again00": stalled()}))
+    with pytest.raises(RunError, match="stalled"):
+        fast_task(tmp_path).strike("ngspice", SETTLED, [POSITIVE, NEGATIVE], CHARGE)
+
+
+def test_stall_without_a_repeat_is_left_without_a_verdict(tmp_path, monkeypatch):
+    runs = Runs({"strikes": stalled()})
+    monkeypatch.setattr(strike, "run", runs)
+    task = fast_task(tmp_path)
+    task.repeat = None
+    outcome = task.strike("ngspice", SETTLED, [POSITIVE, NEGATIVE], CHARGE)
+    assert runs.folders == ["strikes"]
+    assert outcome.stalled == [NEGATIVE] and outcome.repeated == []
+    assert outcome.judged == [Judged(POSITIVE, False, False)]
+
+
+def test_missing_result_line_is_counted_in_the_message(tmp_path, monkeypatch):
+    monkeypatch.setattr(strike, "run", Runs({"strikes": UNSTRUCK + HELD}))
+    with pytest.raises(StrikeError, match="strikes: 2 results for 3 runs$"):
+        fast_task(tmp_path).strike("ngspice", SETTLED, [POSITIVE, NEGATIVE], CHARGE)
+
+
+# ---------------------------------------------------------------- methods compared
+
+def hand_upset(fault, stored):
+    """A positive strike upsets a low store, which holds 1, and a negative one a high store."""
+    return fault.net == "store" and stored == (1 if fault.polarity == "positive" else 0)
+
+
+def test_methods_agree_on_the_defect_free_store(tmp_path):
+    netlist = read(TINY)
+    cells = vulnerability.cells_of(netlist, [], set())
+    report = vulnerability.compare_methods(netlist, cells, CORNER, tmp_path, os.cpu_count(), ["store"], CHARGE)
+    assert report.cells == ["none"]
+    assert report.count == 2 * 2
+    assert (report.upsets, report.early) == (2, 0)
+    assert report.differences == []
+    assert set(report.cpu) == set(vulnerability.METHODS)
+
+
+def hand_verdicts(differing, wrong):
+    """Verdicts by the hand rule, early verdicts held, with one method wrong on store:negative with 1 stored.
+
+    A task's method is read from its folder, WORK/METHOD/CELL/STORED.
+    """
+    def timed(tasks, jobs):
+        verdicts = []
+        for task in tasks:
+            if isinstance(task, strike.LiteralTask):
+                level = VDD * task.stored
+                final = VDD - level if task.fault and hand_upset(task.fault, task.stored) else level
+                injected = task.fault.sign * task.charge if task.fault else 0.0
+                verdicts.append(Strike(task.fault, injected, level, final))
+                continue
+            judged = []
+            for fault in task.faults:
+                upset = hand_upset(fault, task.stored)
+                if Path(task.folder).parts[-3] == differing and task.stored == 1 and fault == NEGATIVE:
+                    judged.append(Judged(fault, *wrong))
+                else:
+                    judged.append(Judged(fault, False, upset))
+            verdicts.append(StateOutcome(task.stored, False, judged))
+        return verdicts, 1.0
+
+    return timed
+
+
+@pytest.mark.parametrize("wrong", [(True, False), (False, True)], ids=["early", "settled"])
+@pytest.mark.parametrize("method", ["fast-fine", "fast"])
+def test_one_differing_strike_is_named_once(tmp_path, monkeypatch, method, wrong):
+    monkeypatch.setattr(vulnerability, "timed", hand_verdicts(method, wrong))
+    netlist = read(TINY)
+    cells = vulnerability.cells_of(netlist, [], set())
+    report = vulnerability.compare_methods(netlist, cells, CORNER, tmp_path, 1, ["store"], CHARGE)
+    assert (report.count, report.upsets, report.early) == (4, 2, 2)
+    [difference] = report.differences
+    assert difference.startswith(f"{method} none 1 store:negative: {wrong + (False,)} against literal "
+                                 "(False, False, False)")
