@@ -102,17 +102,22 @@ def test_searches_one_step_apart_are_equal_and_just_past_differ(order):
     assert text.startswith("b store stored 1: upset at")
 
 
-@pytest.mark.parametrize("first, second", [(None, (1e-15, 2e-15)), ((1e-15, 2e-15), None)])
-def test_stalled_search_is_a_difference(first, second):
+def test_search_that_stalls_in_the_new_set_is_a_difference():
     key = ("store_n", 0)
-    [text] = options.critical_differences(result("a", {}, critical={key: first}),
-                                          result("b", {}, critical={key: second}), STEP)
-    assert "stalled or is missing" in text
+    [text] = options.critical_differences(result("fast_before", {}, critical={key: (1e-15, 2e-15)}),
+                                          result("fast", {}, critical={key: None}), STEP)
+    assert text == "fast store_n stored 0: the search stalled"
 
 
-def test_search_of_one_set_only_is_a_difference():
-    assert options.critical_differences(result("a", {}, critical={("store", 0): (1e-15, 2e-15)}),
-                                        result("b", {}), STEP)
+def test_search_that_stalled_in_the_old_set_compares_nothing():
+    key = ("store_n", 0)
+    assert options.critical_differences(result("fast_before", {}, critical={key: None}),
+                                        result("fast", {}, critical={key: (1e-15, 2e-15)}), STEP) == []
+
+
+def test_searches_of_different_faults_fail():
+    with pytest.raises(runner.StudyError, match="searched different faults"):
+        options.critical_differences(result("a", {}, critical={("store", 0): (1e-15, 2e-15)}), result("b", {}), STEP)
 
 
 # ---------------------------------------------------------------- ngspice
@@ -125,16 +130,17 @@ def test_comparison_needs_a_strike_start(tmp_path, offsets):
                         CHARGE, offsets)
 
 
-def test_reference_outside_the_sets_fails(tmp_path):
+@pytest.mark.parametrize("sets", [(strike.FAST,), (options.REPEAT_BEFORE, strike.FAST)])
+def test_set_without_the_one_it_replaces_fails(tmp_path, sets):
     netlist = read(TINY)
-    with pytest.raises(runner.StudyError, match="is not compared"):
+    with pytest.raises(runner.StudyError, match="no set is compared with the one it replaces"):
         options.compare(netlist, vulnerability.cells_of(netlist, [], set()), CORNER, tmp_path, 1, ["store"],
-                        CHARGE, 1, sets=(strike.FAST,))
+                        CHARGE, 1, sets=sets)
 
 
 def test_every_set_strikes_each_offset_and_searches_the_stores(tmp_path):
     netlist = read(TINY)
-    sets = (options.REPEAT_BEFORE, strike.FAST)
+    sets = (options.FAST_BEFORE, strike.FAST)
     report = options.compare(netlist, vulnerability.cells_of(netlist, [], set()), CORNER, tmp_path, 4, ["store"],
                              CHARGE, 2, ["store"], 40e-15, 4, sets=sets)
     assert report.offsets == pytest.approx([strike.LEAD_NS, strike.LEAD_NS + options.OFFSET_STEP_NS])
@@ -153,6 +159,6 @@ def test_every_set_strikes_each_offset_and_searches_the_stores(tmp_path):
     path = tmp_path / "options.toml"
     options.write_report(path, report, "python -m shade.study options", TINY, CHARGE)
     written = tomllib.loads(path.read_text())
-    assert [entry["name"] for entry in written["set"]] == ["repeat_before", "fast"]
+    assert [entry["name"] for entry in written["set"]] == ["fast_before", "fast"]
     assert written["set"][1]["options"] == strike.FAST.options
     assert written["differences"] == 0

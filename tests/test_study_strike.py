@@ -178,11 +178,17 @@ Error: &final: no such variable.
 """
 
 
+FALLBACK = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+            "Warning: source stepping failed\nNote: Transient op started\n")
+
+
 @pytest.mark.parametrize("extra, alone", [
     ("",                                                        True),
     ("Warning: Model issue on line 239\n",                     False),
     ("Error: measure  injected  find(AT) : out of interval\n", False),
     ("Error: no such vector as v(ramp).\n",                    False),
+    (FALLBACK + "Note: Transient op finished successfully\n", True),
+    (FALLBACK,                                                  False),
 ])
 def test_stall_is_told_from_other_failures(extra, alone):
     assert strike.stall_only(RunError("stalled", STALL + extra)) is alone

@@ -149,7 +149,7 @@ def compare_options(args, corner, out, command):
     for text in report.differences + report.critical:
         print(f"study: differs: {text}")
     print(f"study: {len(report.differences)} differing verdicts and {len(report.critical)} differing searches "
-          f"against {options.REFERENCE.name}, report in {out / 'options.toml'}")
+          f"of each set against the one it replaces, report in {out / 'options.toml'}")
     return 0
 
 

@@ -18,7 +18,11 @@ OFFSET_STEP_NS = 0.0123
 FAST_BEFORE    = strike.Method("fast_before",   "trtol=7", "coarse", strike.FAST_STEP_NS)
 REPEAT_BEFORE  = strike.Method("repeat_before", None,      "fine",   strike.LITERAL_STEP_NS)
 SETS           = (FAST_BEFORE, strike.FAST, REPEAT_BEFORE, strike.REPEAT)
-REFERENCE      = REPEAT_BEFORE
+
+# each set against the one it replaces, with the same pulse and largest step,
+# and the repeat's verdicts against the fast method's, whose stalls it stands in for
+BEFORE         = {strike.FAST.name: FAST_BEFORE, strike.REPEAT.name: REPEAT_BEFORE}
+ACROSS         = (strike.FAST.name, strike.REPEAT.name)
 
 
 # ---------------------------------------------------------------- tasks
@@ -98,7 +102,10 @@ def collect(method, keys, outcomes, cpu):
 
 
 def differences(reference, other):
-    """Strikes and states judged by both sets whose verdicts differ, as text."""
+    """Strikes and states judged by both sets whose verdicts differ, as text.
+
+    A strike that stalled in either set has no verdict there and is counted with that set's stalls.
+    """
     found = []
     for key in sorted(set(reference.lost) | set(other.lost)):
         if key not in reference.lost or key not in other.lost:
@@ -113,16 +120,21 @@ def differences(reference, other):
     return found
 
 
-def critical_differences(reference, other, step):
-    """Storage faults whose upsetting charges lie more than one bisection step apart, or that stalled."""
+def critical_differences(before, after, step):
+    """Storage searches of the new set more than one bisection step from the old one's, or stalled.
+
+    A search that stalled in the old set is that set's stall and compares nothing.
+    """
+    if set(before.critical) != set(after.critical):
+        raise runner.StudyError(f"{before.method.name} and {after.method.name} searched different faults")
     found = []
-    for key in sorted(set(reference.critical) | set(other.critical)):
-        first, second = reference.critical.get(key), other.critical.get(key)
-        if first is None or second is None:
-            found.append(f"{other.method.name} {key[0]} stored {key[1]}: a search stalled or is missing")
-        elif abs(first[1] - second[1]) > step * (1 + 1e-9):
-            found.append(f"{other.method.name} {key[0]} stored {key[1]}: upset at {second[1] * 1e15:.4f} fC "
-                         f"against {first[1] * 1e15:.4f} fC")
+    for key in sorted(before.critical):
+        old, new = before.critical[key], after.critical[key]
+        if new is None:
+            found.append(f"{after.method.name} {key[0]} stored {key[1]}: the search stalled")
+        elif old is not None and abs(old[1] - new[1]) > step * (1 + 1e-9):
+            found.append(f"{after.method.name} {key[0]} stored {key[1]}: upset at {new[1] * 1e15:.4f} fC "
+                         f"against {old[1] * 1e15:.4f} fC")
     return found
 
 
@@ -139,12 +151,16 @@ class Comparison:
 
 
 def compare(netlist, cells, corner, work, jobs, nets, charge, offsets, storage=(), high=200e-15, steps=12,
-            sets=SETS, reference=REFERENCE):
+            sets=SETS):
     """Each option set on every strike of the cells at each start offset, and on the storage searches."""
     if offsets < 1:
         raise runner.StudyError("the comparison needs at least one strike start")
-    if reference not in sets:
-        raise runner.StudyError(f"the reference set {reference.name} is not compared")
+    names = [method.name for method in sets]
+    pairs = [(names.index(old.name), names.index(new)) for new, old in BEFORE.items()
+             if new in names and old.name in names]
+    if not pairs:
+        raise runner.StudyError(f"no set is compared with the one it replaces: {', '.join(names)}")
+    across = [tuple(names.index(name) for name in ACROSS)] if all(name in names for name in ACROSS) else []
     work = Path(work).resolve()
     faults = strike.faults_of(nets)
     starts = [strike.LEAD_NS + number * OFFSET_STEP_NS for number in range(offsets)]
@@ -186,12 +202,11 @@ def compare(netlist, cells, corner, work, jobs, nets, charge, offsets, storage=(
         result = next(result for result in results if result.method.name == name)
         result.critical[(net, stored)] = None if isinstance(found, strike.Stalled) else found
 
-    base = next(result for result in results if result.method == reference)
     step = high / 2 ** steps
     return Comparison([name for name, _, _ in cells], starts, results,
-                      [text for result in results if result is not base for text in differences(base, result)],
-                      [text for result in results if result is not base
-                       for text in critical_differences(base, result, step)], step)
+                      [text for old, new in pairs + across for text in differences(results[old], results[new])],
+                      [text for old, new in pairs for text in critical_differences(results[old], results[new], step)],
+                      step)
 
 
 # ---------------------------------------------------------------- report
@@ -205,7 +220,8 @@ def write_report(path, report, command, netlist_path, charge):
         ("cells",          f"{len(report.cells)}"),
         ("offsets",        f"{len(report.offsets)}"),
         ("offset_step_ns", f"{OFFSET_STEP_NS:g}"),
-        ("reference",      f'"{REFERENCE.name}"'),
+        ("compared",       "[" + ", ".join([f'"{new} against {old.name}"' for new, old in BEFORE.items()] +
+                                       [f'"{ACROSS[1]} against {ACROSS[0]}, verdicts only"']) + "]"),
         ("search_step_fc", f"{report.step * 1e15:.4f}"),
         ("differences",    f"{len(report.differences)}"),
     ]
