@@ -232,8 +232,8 @@ of the plan, section 5, are listed in the table below.
      - PWL times are written at full double precision, and every strike run measures its own charge
        and fails outside 2%.
      - tests/test_study_strike.py, test_simulated_strike_injects_the_charge and
-       test_strike_at_seven_digits_fails. review:seven_digits records that seven digits first merge
-       this harness's points at 10 us, not at 1 us.
+       test_strike_at_seven_digits_fails. The plan's section 7.3 now states that seven digits leave a
+       1 ps grid at 1 us and merge this harness's points from 10 us.
    * - T5
      - Literal HiPeR-style forms fail the strike rules
      - A second loop closed through Q latched the wrong value on 12 of 96 Q strikes at tt, and two
@@ -315,3 +315,73 @@ registers are listed in the table below.
      - tests/test_register.py, which checks the hold at tt against a hand calculation from the
        Liberty tables, and ``make gatesim``, which compares the routed netlist with the RTL over 10,000
        clock cycles in ``make check``.
+
+
+5. Review of the plain latch's study
+====================================
+
+The study of the plain latch was compared defect by defect with an independent implementation of the
+plan's section 7 on the same extracted netlist, and the harness was probed for ngspice stalls, by a
+random draw of code mutants and on a 48-FET TMR stand-in schematic. The five findings of shade33 design
+review of the plan, section 7, that the study harness repair answers are listed in the table below.
+Finding P5, the physical fault model, belongs to the full study, for which study:make_study stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A test verdict hangs on the time of one D edge
+     - With stack_p bridged to GATE or to VSS the held 1 settles at 1.59 V, just above the forward
+       inverter's threshold. D leaving 0.3 ns after GATE falls let both bridges escape, and 0.4 ns
+       detected them.
+     - high
+     - The test holds each value after a write while GATE is high and after a write as GATE opens, and
+       D comes back to the stored value from 1.0 to 1.5 ns after GATE falls in every hold
+       (doc/study.rst, section 2). ``--sensitivity`` moves every hold-phase D edge and names the
+       marginal defects.
+     - tests/test_study.py, test_extracted_plain_latch_loses_a_held_one_with_stack_p_pulled_low; the
+       renewed tables of the plain latch and the +0.2 ns pass of doc/study.rst, section 14.
+   * - P2
+     - The fast strike method stalls ngspice
+     - Positive strikes that drive a store more than 1.1 V above VDD stopped with a least step of
+       6.25e-20 s, and on the TMR stand-in the repeat's options stalled as well.
+     - high
+     - The fast method and its repeat run with trtol=7 and reltol=1e-3, the repeat with the 200-point
+       pulse and a 1 ns largest step. A strike that stalls twice still fails the run.
+     - ``python -m shade.study options``, whose runs on the plain latch and the stand-in are
+       committed and given in doc/study.rst, section 11; tests/test_study_options.py;
+       tests/test_study_paths.py, test_repeat_that_stalls_again_fails.
+   * - P3
+     - The injected-charge check fails on valid strikes
+     - stack_n and stack_p, tied by 1 Ohm to GATE or D, measured 3.4 to 5.9% above Q_strike at some
+       strike starts, with unchanged verdicts.
+     - medium
+     - The cause was ngspice's PWL current source, which drops its later breakpoints once a time step
+       ends just short of one, so the circuit took the extra charge as well. The strike is now a
+       voltage PWL through a 1 A/V transconductance, and the 2% limit stays (doc/study.rst, section 7).
+     - tests/test_study_strike.py, test_strike_on_a_net_bridged_to_a_port_injects_the_charge, which
+       failed with 119.062 fC against 112.402 fC before the change; the options runs of doc/study.rst,
+       section 11, at ten strike starts.
+   * - P4
+     - Paths of the harness that no test runs
+     - Eight of 24 random mutants of shade/study lived, and ``strike --only`` dropped its option.
+     - medium
+     - Each path has a test, ``strike --only`` studies the named defects and the defect-free cell, and
+       an option that an action does not read stops the command.
+     - tests/test_study_paths.py, one test a behaviour, and tests/test_study_options.py.
+   * - P6
+     - The production test rejects a run whose operating point came from ngspice's transient-op fallback
+     - On the TMR stand-in, 1 Ohm bridges from each copy's stack_p to the voter's nets vote_n and
+       vote_nc fail gmin and source stepping, and the runner stopped the study on those 6 of 417 runs.
+     - medium
+     - A run is accepted when the stepping warnings are its only failure lines and ngspice says that the
+       transient op finished. A run without its measurements still fails (doc/study.rst, section 2).
+     - tests/test_study.py, test_bridge_between_nets_held_by_off_devices_is_tested on
+       bridge:stack_p_a:vote_n of tests/cases/study/tmr_standin.cdl, and the log cases beside it.

@@ -57,12 +57,14 @@ net ``defect_open`` and adds the resistor ``Rdefect`` from the old source net to
 
 The test is exhaustive over the inputs and the stored state. The cell is supplied from 3.3 V at tt
 through 10 Ohm in each rail, GATE and D come from ideal sources with edges of 0.1 ns, and Q drives
-10 fF. The clock period is 20 ns, with GATE high for the first half of each period. The sequence of three
-periods is given in the table below, with the times at which each edge starts.
+10 fF. The clock period is 20 ns, with GATE high for the first half of each period. Each stored value is
+held twice, once after a write made while GATE is high and once after a write made as GATE opens, and
+the first period takes its value from the operating point. The sequence of five periods is given in the
+table below, with the times at which each edge starts.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 22 22 22
+   :widths: 10 16 26 26 22
 
    * - Period
      - GATE high
@@ -72,29 +74,55 @@ periods is given in the table below, with the times at which each edge starts.
    * - 1
      - 0 to 10 ns
      - 0, from the operating point
-     - 1 from 10.3 ns, 0 from 19.7 ns
-     - writes 0, holds 0 with D at 1
+     - 1 from 10.3 ns, 0 from 11.0 ns, 1 from 11.5 ns, 0 from 19.7 ns
+     - holds 0 with D at 1
    * - 2
      - 20 to 30 ns
      - 0, then 1 from 22 ns
-     - 0 from 30.3 ns, 1 from 39.7 ns
+     - 0 from 30.3 ns, 1 from 31.0 ns, 0 from 31.5 ns, 1 from 39.7 ns
      - writes 1 while open, holds 1 with D at 0
    * - 3
      - 40 to 50 ns
      - 1, then 0 from 42 ns
-     - 1 from 50.3 ns, 0 from 59.7 ns
+     - 1 from 50.3 ns, 0 from 51.0 ns, 1 from 51.5 ns
      - writes 0 while open, holds 0 with D at 1
+   * - 4
+     - 60 to 70 ns
+     - 1
+     - 0 from 70.3 ns, 1 from 71.0 ns, 0 from 71.5 ns
+     - writes 1 as GATE opens, holds 1 with D at 0
+   * - 5
+     - 80 to 90 ns
+     - 0
+     - 1 from 90.3 ns, 0 from 91.0 ns, 1 from 91.5 ns
+     - writes 0 as GATE opens, holds 0 with D at 1
 
-D turns to the opposite level 0.3 ns after GATE falls and returns to the stored level 0.3 ns before GATE
-rises, so a latch that stays transparent while GATE is low is wrong for about 9.4 ns. A value written
-while GATE is high stands for 8 ns before GATE falls. The ideal latch follows D while GATE is high and
-keeps the last value while GATE is low, with each input taken at the middle of its edge. Its Q is 0 up to
-22.05 ns, 1 up to 42.05 ns and 0 to the end at 60 ns.
+D turns to the opposite level 0.3 ns after GATE falls. It comes back to the stored level from 1.0 to
+1.5 ns after GATE falls and then leaves it again for the rest of the hold. Before a write while open it
+returns to the stored level 0.3 ns before GATE rises, and a value written while GATE is high stands for
+8 ns before GATE falls. Before a write as GATE opens it stays at the new level, so GATE's rising edge
+makes the write. A latch that stays transparent while GATE is low is wrong for about 8 ns of each hold.
+
+The short return of D disturbs every held store. A store that a defect leaves with no restoring drive
+sits close to the forward inverter's threshold, and without a disturbance its verdict would hang on the
+exact time of D's first edge after GATE falls (shade33 library architecture, section 7.2). The ideal
+latch follows D while GATE is high and keeps the last value while GATE is low, with each input taken at
+the middle of its edge. Its Q is 0 up to 22.05 ns, 1 up to 42.05 ns, 0 up to 60.05 ns, 1 up to
+80.05 ns and 0 to the end at 100 ns.
 
 Q reads as 1 above VDD/2 (1.65 V) and as 0 otherwise. A defect is detected when Q differs from the ideal
 latch for longer than a quarter of the clock period, 5 ns, at a stretch. The defect-free cell must pass,
 or the run fails. ngspice integrates with Gear at a largest step of 0.05 ns. The tt corner draws no random
 value, and each run still sets the fixed seed 1.
+
+A bridge that joins two nets held only by devices that are off can leave ngspice without an operating
+point by gmin stepping or by source stepping. ngspice then finds the point by a transient from zero,
+prints "Note: Transient op finished successfully" and runs the test. The harness accepts such a run when
+the three stepping warnings are its only failure lines and that note is present, and it still fails
+the run when the fallback fails, when any other warning appears or when q.txt does not cover the whole
+sequence. The same rule holds for the strike bench's write and settle. On the TMR stand-in of section
+11, the bridges from each copy's stack_p to the voter's nets vote_n and vote_nc take this path, 6 of its
+417 runs.
 
 The defect coverage is DC(c, t) = sum over d in D(c) of P_D(d) (1 - t(c_d)), where t(c_d) is 1 when the
 defective cell passes the test and 0 when it fails. With equal weights, DC is the share of detected
@@ -116,6 +144,13 @@ detected, the longest time that Q was wrong and when that stretch began. summary
 the commit, the corner and the seed, and gives the defect count, the detected count, DC, the defect-free
 cell's longest wrong time and the CPU time of the ngspice runs. Any failed run, unread waveform or
 defect-free cell that fails the test ends the command with an error and no tables.
+
+``--sensitivity NS`` runs the test a second time with every D edge of the hold phase moved by NS, which
+may lie from -0.2 to 0.2 ns so that no D edge meets a GATE edge, and writes that run's table to
+defects_shifted.csv. summary.toml then adds the shift, the shifted run's detected count and the names of
+the marginal defects, those whose verdict differs between the two runs. Every option of
+``python -m shade.study`` that the chosen action does not read stops the command with a message, so that
+no option is dropped without a word.
 
 
 4. The tiny latch
@@ -160,6 +195,11 @@ carries at most 0.33 uA, which moves a node of 5 to 12 fF by less than 0.07 V/ns
 1 as about 2.2 V, VDD less its threshold with body effect, and a lone PMOS passes a 0 as about 1.2 V.
 Both lie on the right side of the output inverter's switching point near 1.6 V.
 
+The table was worked again for the five-period test of section 2 before the harness ran it. The tiny
+latch's store floats in hold, so the return of D in the hold phase moves no store that the transmission
+gate has let go, and the later periods repeat the writes of the first three. No verdict changed. The
+reasoning of eight rows changed where D's return splits a wrong stretch or a later period adds one.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 58 14
@@ -173,7 +213,9 @@ Both lie on the right side of the output inverter's switching point near 1.6 V.
      - no
    * - open:pmos:GATE:VDD:gate_n
      - gate_n rises slowly after GATE falls, so MP2 stays on into the hold phase. With 1 held, D falls
-       at 30.3 ns, d_n rises and MP2 charges the store, so Q is 0 against 1 until about 40 ns.
+       at 30.3 ns, d_n rises and MP2 charges the store, so Q is 0 against 1 until about 40 ns. D's
+       return from 31.0 to 31.5 ns pulls the store down through MP2 alone, a PMOS passing a 0, and
+       from 31.5 ns Q is wrong again for over 8 ns.
      - yes
    * - open:nmos:D:VSS:d_n
      - At 22 ns d_n and the store must fall through 10 MOhm and stay near 3 V, so Q is 0 against 1
@@ -181,7 +223,8 @@ Both lie on the right side of the output inverter's switching point near 1.6 V.
      - yes
    * - open:pmos:D:VDD:d_n
      - At 42 ns d_n and the store must rise through 10 MOhm and stay below 0.5 V, so Q is 1 against 0
-       from 42 ns to the end.
+       from 42 ns to 60 ns. The write of 0 as GATE opens at 80 ns fails the same way, and Q is wrong
+       from 80 ns to the end.
      - yes
    * - open:nmos:GATE:d_n:store
      - MP2 alone writes 0 as about 1.2 V and 1 fully. Q is right in every phase.
@@ -190,7 +233,8 @@ Both lie on the right side of the output inverter's switching point near 1.6 V.
      - MN2 alone writes 1 as about 2.2 V and 0 fully. Q is right in every phase.
      - no
    * - open:nmos:store:VSS:Q
-     - Q, with its 10 fF, falls through 10 MOhm after 42 ns and is still above 2.8 V at 60 ns.
+     - Q, with its 10 fF, falls through 10 MOhm after 42 ns and is still above 2.8 V at 60 ns. It
+       fails again from 80 ns to the end.
      - yes
    * - open:pmos:store:VDD:Q
      - Q rises through 10 MOhm after 22 ns and stays low until 42 ns.
@@ -200,8 +244,8 @@ Both lie on the right side of the output inverter's switching point near 1.6 V.
        and Q is 1 against 0 from 0 to 22 ns.
      - yes
    * - bridge:d_n:store
-     - The transmission gate is bypassed and Q follows D in the hold phase, 1 against 0 from 10.3 ns to
-       19.7 ns.
+     - The transmission gate is bypassed and Q follows D in the hold phase. After D's return it is 1
+       against 0 from 11.5 ns to 19.7 ns, and in the third period from 51.5 ns to 60 ns.
      - yes
    * - bridge:gate_n:store
      - The store follows !GATE, so Q equals GATE and is 1 against 0 from 0 to 10 ns.
@@ -228,11 +272,13 @@ Both lie on the right side of the output inverter's switching point near 1.6 V.
      - yes
    * - bridge:gate_n:D
      - MP2's gate follows D. With 1 held and D at 0 from 30.3 ns, MP2 conducts, the store rises and Q
-       is 0 against 1 until about 40 ns.
+       is 0 against 1 until about 40 ns. D's return turns MP2 off, so the store stays high through
+       it.
      - yes
    * - bridge:gate_n:GATE
      - MP2's gate follows GATE, so MP2 conducts while GATE is low. With 1 held and D at 0 from 30.3 ns,
-       the store rises and Q is 0 against 1 until about 40 ns.
+       the store rises and Q is 0 against 1 until about 40 ns. D's return acts through MP2 alone, and
+       from 31.5 ns Q is wrong again for over 8 ns.
      - yes
    * - bridge:gate_n:VDD
      - MP2 never conducts, and MN2 alone writes 1 as about 2.2 V and 0 fully. Q is right in every
@@ -240,8 +286,9 @@ Both lie on the right side of the output inverter's switching point near 1.6 V.
      - no
    * - bridge:gate_n:VSS
      - MP2 always conducts, so the latch is transparent while GATE is low. With 1 held and D at 0 from
-       30.3 ns, the store rises and Q is 0 against 1 until about 40 ns. This is the GATE complement
-       bridge of shade33 design review of the plan, finding 3.
+       30.3 ns, the store rises and Q is 0 against 1 until about 40 ns, and from 31.5 ns after D's
+       return it is wrong again for over 8 ns. This is the GATE complement bridge of shade33 design
+       review of the plan, finding 3.
      - yes
    * - bridge:store:Q
      - The output inverter's input is tied to its output. With D at 0 the D inverter pulls the joined
@@ -268,14 +315,18 @@ working.
 5. Harness against the hand results
 ===================================
 
-The harness reproduces the hand results of the tiny latch for every defect. The table below gives the
-hand result beside the harness's, from the run ``python -m shade.study test
-tests/cases/study/tiny_latch.cdl --out /tmp/study/tiny --jobs 4`` at commit 0efeb40 at tt. The longest
-wrong stretch of each detected defect begins where section 4 places it, with two differences. For
-bridge:d_n:D it runs on to 22.05 ns, because the wrong value stays stored through the hold phase. For
-bridge:store:Q a later stretch of 19.95 ns from 22.1 ns is longer than the one from 0 to 10 ns, because
-Q rests near 1.5 V in the hold phase, with the output inverter tied to its own input, and reads as 0.
-The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
+The harness reproduces every hand verdict of the tiny latch. The table below gives the hand result
+beside the harness's, from the run ``python -m shade.study test tests/cases/study/tiny_latch.cdl --out
+/tmp/study/tiny --jobs 2`` at commit 352e4e8 at tt. Most longest wrong stretches begin where section 4
+places them. Where a defect fails the same way in the fourth period as in the second, for 20 ns in each,
+the harness reports the fourth period's stretch, which is longer by under 1 ps. For bridge:d_n:D the
+first stretch runs on to 22.05 ns, because the wrong value stays stored through the hold phase.
+
+Three rows differ from the hand reasoning in the length of a stretch but not in the verdict. With MP0's
+source open, or gate_n bridged to GATE or to VSS, section 4 expected D's return from 31.0 to 31.5 ns to
+bring Q back for a moment. MP2 alone pulls the store down, a PMOS passing a 0, and Q rose only to
+1.18 V before D left again, so the stretch from 30.59 ns runs unbroken for about 9.6 ns. The defect-free
+latch was wrong for at most 0.21 ns, the output's own delay.
 
 .. list-table::
    :header-rows: 1
@@ -300,12 +351,12 @@ The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
      - yes
      - yes
      - 20.00
-     - 22.05
+     - 60.05
    * - open:pmos:D:VDD:d_n
      - yes
      - yes
-     - 17.95
-     - 42.05
+     - 19.95
+     - 80.05
    * - open:nmos:GATE:d_n:store
      - no
      - no
@@ -319,13 +370,13 @@ The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
    * - open:nmos:store:VSS:Q
      - yes
      - yes
-     - 17.95
-     - 42.05
+     - 19.95
+     - 80.05
    * - open:pmos:store:VDD:Q
      - yes
      - yes
      - 20.00
-     - 22.05
+     - 60.05
    * - bridge:d_n:gate_n
      - yes
      - yes
@@ -334,8 +385,8 @@ The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
    * - bridge:d_n:store
      - yes
      - yes
-     - 9.41
-     - 10.50
+     - 8.35
+     - 51.70
    * - bridge:gate_n:store
      - yes
      - yes
@@ -355,12 +406,12 @@ The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
      - yes
      - yes
      - 20.00
-     - 22.05
+     - 60.05
    * - bridge:d_n:VDD
      - yes
      - yes
      - 20.00
-     - 22.05
+     - 60.05
    * - bridge:d_n:VSS
      - yes
      - yes
@@ -369,8 +420,8 @@ The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
    * - bridge:gate_n:Q
      - yes
      - yes
-     - 9.96
-     - 10.12
+     - 10.02
+     - 60.08
    * - bridge:gate_n:D
      - yes
      - yes
@@ -394,8 +445,8 @@ The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
    * - bridge:store:Q
      - yes
      - yes
-     - 19.95
-     - 22.10
+     - 20.00
+     - 60.05
    * - bridge:store:D
      - yes
      - yes
@@ -404,13 +455,13 @@ The defect-free latch was wrong for at most 0.21 ns, the output's own delay.
    * - bridge:store:GATE
      - yes
      - yes
-     - 9.98
-     - 10.14
+     - 10.02
+     - 60.13
    * - bridge:store:VDD
      - yes
      - yes
      - 20.00
-     - 22.05
+     - 60.05
    * - bridge:store:VSS
      - yes
      - yes
@@ -473,8 +524,11 @@ A transient fault is a struck net with a polarity. The struck nets are the latch
 as well for a hardened latch (``--strike-q``), so a latch with n struck nets has 2n faults. A positive
 strike drives current into the net and a negative one draws it out. The current is the double
 exponential of the plan, rise 5 ps and fall 20 ps, whose integral is the strike charge. It is written
-as a PWL current source, so that every breakpoint forces a time step, and its times are written at full
-double precision. The PWL values are scaled so that their trapezoid integral equals the charge exactly.
+as the PWL of a voltage source that drives the net through a transconductance of 1 A/V, so that every
+breakpoint forces a time step, and its times are written at full double precision. A PWL current
+source would not do. ngspice 45 drops all later breakpoints of a current source once a time step ends
+just short of one, and on a net bridged to a port that added up to 5.9% to the strike. The PWL values
+are scaled so that their trapezoid integral equals the charge exactly.
 The strike enters the net through a 0 V sense source, and every strike run integrates the sense current
 over the run. A run whose injected charge is more than 2% from the strike charge fails.
 
@@ -498,16 +552,19 @@ processes a cell and stored value. The first writes and settles and saves the vo
 the cell. The second starts every run from those voltages (.ic), makes the unstruck run and then each
 strike in turn by altering its PWL source, saves only Q and the sense currents, and judges after a
 window of 100 ns, or 1 us where the defect is an open. It uses a pulse of 17 breakpoints instead of
-200, a largest time step of 50 ns and ngspice's default truncation factor trtol=7 in place of the
-characteriser's 1. Both methods otherwise share the characteriser's ngspice options.
+200, a largest time step of 50 ns, ngspice's default truncation factor trtol=7 in place of the
+characteriser's 1 and reltol=1e-3 in place of 1e-4. The write and settle run at trtol=7 alone. Both
+methods otherwise share the characteriser's ngspice options.
 
-A strike of about 100 fC can drive a net more than 1 V past a rail, and ngspice then stops a transient
-now and then with a time step too small, at a point that moves when the pulse or the options change
-slightly. In the fast method the control block goes on with the next strike. The stalled strike is made
-again in a run of its own from the same settled voltages, with the 200-point pulse, trtol=1 and a 1 ns
-largest step, and is judged against the first unstruck run. A log that holds any other failure, a second
-stall, or a count of stopped transients that differs from the count of incomplete results fails the
-task. strikes.toml gives the number of repeated strikes.
+A strike of about 100 fC can drive a net more than 1 V past a rail, and ngspice may then stop a
+transient with a time step too small, at a point that moves when the pulse, the options or the strike's
+start change slightly. With reltol=1e-4 this happened on 2 of the plain latch's 340 strikes and on about
+4% of the TMR stand-in's, and reltol=1e-3 removed it (section 11). In the fast method the control block
+goes on with the next strike. The stalled strike is made again in a run of its own from the same settled
+voltages, with the 200-point pulse and a 1 ns largest step at the fast method's options, and is judged
+against the first unstruck run. A log that holds any other failure, a second stall, or a count of
+stopped transients that differs from the count of incomplete results fails the task. strikes.toml gives
+the number of repeated strikes.
 
 The critical charge of a fault on one stored value is found by bisection over a fixed number of steps
 between zero and a stated upper charge, on one settled state. The upper charge must upset and the
@@ -519,8 +576,10 @@ within 10% of it.
 
 ``python -m shade.study strike NETLIST --charge FC --out DIR`` runs the production test, strikes the
 defect-free cell and every escaped defect by the fast method, and writes strikes.csv and strikes.toml.
-``python -m shade.study critical NETLIST --net NET --polarity P --stored S`` runs one search, and
-``python -m shade.study compare NETLIST --charge FC`` runs both methods side by side.
+With ``--only NAME`` it tests and strikes the named defects and the defect-free cell alone.
+``python -m shade.study critical NETLIST --net NET --polarity P --stored S`` runs one search,
+``python -m shade.study compare NETLIST --charge FC`` runs both methods side by side, and
+``python -m shade.study options NETLIST --charge FC`` runs the option sets of section 11 side by side.
 
 
 8. Figures
@@ -890,36 +949,44 @@ among the four strikes of the upsetting polarity on store and store_n, one for e
 value, with the polarity taken from the settled voltage. The locked row strike_dlat requires 100% at
 every corner. The bench also prints sev_pct over the ten faults, the count of strikes whose 2 ns and
 settled verdicts differ, the strike count and the count of repeated strikes. The figures of
-``signoff sim signoff/shade33.toml seu_dlat`` at commit 4293d0e are given in the table below.
+``signoff sim signoff/shade33.toml seu_dlat`` at commit 73c2b00 are given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 20 12 18 14 20
+   :widths: 16 18 10 16 12 14 14
 
    * - Corner
      - storage_upset_pct
      - sev_pct
      - differing_at_2ns
      - strike_count
+     - repeated_strikes
      - ngspice CPU s
    * - tt, 3.3 V, 25 C
      - 100
      - 50
      - 0
      - 20
-     - 3.8
+     - 0
+     - 2.1
    * - ss, 3.0 V, 125 C
      - 100
      - 50
      - 0
      - 20
-     - 3.8
+     - 1
+     - 3.2
    * - ff, 3.6 V, -40 C
      - 100
      - 50
      - 0
      - 20
-     - 3.8
+     - 0
+     - 2.4
+
+At ss the negative strike on the store with 1 stored stopped the fast run with a time step too small,
+8.4 ps after the strike began. Its repeat ran to the end and upset the latch, as the same strike does at
+tt and ff. The option comparison of section 11 ran at tt only.
 
 At every corner the strikes on store and store_n upset the latch in both polarities, as does the
 negative strike on gate_n, which opens the transmission gate while D is at the opposite level. The

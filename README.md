@@ -29,9 +29,11 @@ The commands run from the repository root. They are listed in the table below.
 | `make study-tiny`   | Runs the production test of every defect of the hand-worked tiny latch and compares it with the hand results. The strike results of the tiny latch are compared by the unit tests. |
 | `python -m shade.characterise --full-deck CELL` | Characterises the cell with every step of the latch constraint searches on the full deck, for a comparison with the usual searches that begin on a cheap deck. |
 | `python -m shade.study test NETLIST` | Runs the production test of every defect of a latch netlist and writes its defect table and summary into build/study. |
+| `python -m shade.study test NETLIST --sensitivity 0.2` | Runs the test again with every D edge of the hold phase 0.2 ns later and names the defects whose verdict changes. |
 | `python -m shade.study strike NETLIST --charge FC` | Runs the production test, then strikes the defect-free cell and every escaped defect, and writes SEV, PTVF and SEV_eff with their table into build/study. |
 | `python -m shade.study critical NETLIST --net NET --polarity P --stored S` | Finds the critical charge of one fault by bisection. |
 | `python -m shade.study compare NETLIST --charge FC` | Runs the literal and the fast strike methods side by side and reports their CPU time a verdict and every verdict that differs. |
+| `python -m shade.study options NETLIST --charge FC --offsets 10` | Runs the strike option sets, before and now, on every strike at several strike starts and on the storage searches, and reports each set's stalls, differing verdicts and CPU time a verdict. |
 | `python -m shade.study strength NETLIST --storage NET --storage NET` | Finds the critical charge of each storage node in both stored values, driven and with its drivers cut, and writes Q_strike with the charge-scale check into strength.toml. |
 | `signoff sim signoff/shade33.toml seu_dlat` | Runs the plain latch's strike bench at tt, ss and ff on the extracted netlist. The bench defects_dlat runs the same way at tt and leaves the tables that doc/study/shade33_dlat_1 holds in its run folder. |
 
