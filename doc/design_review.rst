@@ -356,7 +356,7 @@ Finding P5, the physical fault model, belongs to the full study, for which study
      - The fast method and its repeat run with trtol=7 and reltol=1e-3, the repeat with the 200-point
        pulse and a 1 ns largest step. A strike that stalls twice still fails the run.
      - ``python -m shade.study options``, whose runs on the plain latch and the stand-in are
-       committed and given in doc/study.rst, section 11; tests/test_study_options.py;
+       committed and given in doc/study.rst, section 11.2; tests/test_study_options.py;
        tests/test_study_paths.py, test_repeat_that_stalls_again_fails.
    * - P3
      - The injected-charge check fails on valid strikes
@@ -368,7 +368,7 @@ Finding P5, the physical fault model, belongs to the full study, for which study
        voltage PWL through a 1 A/V transconductance, and the 2% limit stays (doc/study.rst, section 7).
      - tests/test_study_strike.py, test_strike_on_a_net_bridged_to_a_port_injects_the_charge, which
        failed with 119.062 fC against 112.402 fC before the change; the options runs of doc/study.rst,
-       section 11, at ten strike starts.
+       section 11.2, at ten strike starts.
    * - P4
      - Paths of the harness that no test runs
      - Eight of 24 random mutants of shade/study lived, and ``strike --only`` dropped its option.

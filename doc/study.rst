@@ -478,17 +478,21 @@ and the fault drop_external_bridges_tiny of signoff/shade33.toml requires that t
 =======================
 
 The run ``python -m shade.study test build/extracted/shade33_dlat_1.spice --schematic
-cells/shade33_dlat_1.cdl --out /tmp/study/dlat --jobs 4`` at commit 0efeb40 tested the extracted plain
-latch at tt. It found the 47 defects of the plan and detected 31 of them, a DC of 65.96% against the
-stretch bar of 85%. The 16 escapes are the source opens of the two transmission-gate devices and of the
-four keeper devices, the bridges from stack_p to gate_n, to stack_n and to every port, the bridges from
-stack_n to GATE and to VSS, and the bridge from store to Q, two nets that carry the same level. Each
-escape was wrong for at most 1.26 ns. Section 14 gives the plain latch's committed tables and the
-reasons for its escapes.
+cells/shade33_dlat_1.cdl --sensitivity 0.2 --out /tmp/study/dlat --jobs 8`` at commit 73c2b00 tested
+the extracted plain latch at tt. It found the 47 defects of the plan and detected 33 of them, a DC of
+70.21% against the stretch bar of 85%. The 14 escapes are the source opens of the two
+transmission-gate devices and of the four keeper devices, the bridges from stack_p to gate_n, to
+stack_n, to Q, to D and to VDD, the bridges from stack_n to GATE and to VSS, and the bridge from store to
+Q, two nets that carry the same level. Each escape was wrong for at most 1.35 ns. Section 14 gives the
+plain latch's committed tables and the reasons for its escapes.
 
-One ngspice run of the test took 1.39 s of CPU for the tiny latch and 1.66 s for the extracted plain
-latch, each alone on this machine. The whole runs took 29.1 CPU s for the tiny latch's 27 runs and
-59.8 CPU s for the plain latch's 48. The defect counts of the planned latches follow from their net
+The same run moved every D edge of the hold phase 0.2 ns later and tested again. Again 33 defects were
+detected, and no verdict changed, so the plain latch has no marginal defect at +0.2 ns.
+
+The 48 runs of the test took 94.2 CPU s, 1.96 s a run, on 8 workers, and the shifted test 97.4 CPU s.
+The tiny latch's 27 runs took 34.4 CPU s on 2 workers. The test of the three-period sequence took
+1.39 s a run for the tiny latch and 1.66 s for the plain latch, each alone on this machine at commit
+0efeb40. The defect counts of the planned latches follow from their net
 counts in shade33 library architecture, sections 1 and 7.1, and are given in the table below.
 
 .. list-table::
@@ -558,13 +562,13 @@ methods otherwise share the characteriser's ngspice options.
 
 A strike of about 100 fC can drive a net more than 1 V past a rail, and ngspice may then stop a
 transient with a time step too small, at a point that moves when the pulse, the options or the strike's
-start change slightly. With reltol=1e-4 this happened on 2 of the plain latch's 340 strikes and on about
-4% of the TMR stand-in's, and reltol=1e-3 removed it (section 11). In the fast method the control block
-goes on with the next strike. The stalled strike is made again in a run of its own from the same settled
-voltages, with the 200-point pulse and a 1 ns largest step at the fast method's options, and is judged
-against the first unstruck run. A log that holds any other failure, a second stall, or a count of
-stopped transients that differs from the count of incomplete results fails the task. strikes.toml gives
-the number of repeated strikes.
+start change slightly. With trtol=7 alone this happened on 7 of the plain latch's 3400 strikes at ten
+starts and on 40 of the TMR stand-in's 960, and reltol=1e-3 removed both (section 11.2). In the fast
+method the control block goes on with the next strike. The stalled strike is made again in a run of its
+own from the same settled voltages, with the 200-point pulse and a 1 ns largest step at the fast
+method's options, and is judged against the first unstruck run. A log that holds any other failure, a
+second stall, or a count of stopped transients that differs from the count of incomplete results fails
+the task. strikes.toml gives the number of repeated strikes.
 
 The critical charge of a fault on one stored value is found by bisection over a fixed number of steps
 between zero and a stated upper charge, on one settled state. The upper charge must upset and the
@@ -579,7 +583,7 @@ defect-free cell and every escaped defect by the fast method, and writes strikes
 With ``--only NAME`` it tests and strikes the named defects and the defect-free cell alone.
 ``python -m shade.study critical NETLIST --net NET --polarity P --stored S`` runs one search,
 ``python -m shade.study compare NETLIST --charge FC`` runs both methods side by side, and
-``python -m shade.study options NETLIST --charge FC`` runs the option sets of section 11 side by side.
+``python -m shade.study options NETLIST --charge FC`` runs the option sets of section 11.2 side by side.
 
 
 8. Figures
@@ -770,14 +774,18 @@ ramp charges in both stored values.
 11. Cost of a strike verdict
 ============================
 
-The two methods of section 7 ran side by side on the extracted plain latch at tt with a strike of
-112.5 fC, from ``python -m shade.study compare build/extracted/shade33_dlat_1.spice --schematic
-cells/shade33_dlat_1.cdl --charge 112.5 --jobs 4`` at commit f3b6387. Its report is committed as
-doc/study/shade33_dlat_1/compare.toml. The sample is the defect-free cell and the 16 defects that escape the
-production test, 6 opens and 10 bridges, each struck on its 5 internal nets with both polarities and
-both stored values. Of its 340 verdicts, 79 are upsets and 8 differ between 2 ns and the settled
-reading. All 340 verdicts of each method are equal, at 2 ns, settled and in the lost class. The
-results are given in the table below.
+11.1 Methods
+------------
+
+The two methods of section 7 ran side by side on the extracted plain latch at tt with Q_strike,
+112.4023 fC, from ``python -m shade.study compare build/extracted/shade33_dlat_1.spice --schematic
+cells/shade33_dlat_1.cdl --charge 112.4023 --only NAME ... --jobs 8`` at commit 0c5686b, run on 8
+workers. Its report is committed as doc/study/shade33_dlat_1/compare.toml. The sample is the
+defect-free cell and the 16 defects that escaped the three-period test of the previous harness, 6 opens
+and 10 bridges, each struck on its 5 internal nets with both polarities and both stored values. Of its
+340 verdicts, 79 are upsets and 8 differ between 2 ns and the settled reading. All 340 verdicts of each
+method are equal, at 2 ns, settled and in the lost class, and no strike was repeated. The results are
+given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -788,24 +796,164 @@ results are given in the table below.
      - CPU s a verdict
      - Against literal
    * - Literal: a process a strike, full write, 1 us settle, 1 us window, 200-point pulse
-     - 497.4
-     - 1.463
+     - 434.6
+     - 1.278
      - 1
    * - Fast, with the 200-point pulse
-     - 128.0
-     - 0.376
+     - 111.8
+     - 0.329
      - 3.9 times fewer
    * - Fast, with the 17-point pulse
-     - 48.4
-     - 0.142
-     - 10.3 times fewer
+     - 35.8
+     - 0.105
+     - 12.1 times fewer
 
-Each fast method repeated one stalled strike with the 200-point pulse. The plain latch's critical
-charges from ``python -m shade.study critical build/extracted/shade33_dlat_1.spice --high 150 --steps
-12`` at commit f3b6387 are 32.30 fC (store, negative, 1 stored), 35.82 fC (store, positive, 0 stored),
-54.93 fC (store_n, positive, 1 stored) and 56.21 fC (store_n, negative, 0 stored). Twice the largest
-is 112.4 fC, so the sample's 112.5 fC is the plan's strike charge to within 0.1%. Section 12 gives the
-committed values.
+The same comparison at commit f3b6387, with the fast method at trtol=7 alone and the strike from a PWL
+current source, gave the same 340 verdicts at 0.142 CPU s a verdict for the fast method, on 4 workers.
+
+The plain latch's critical charges from ``python -m shade.study critical build/extracted/shade33_dlat_1.spice
+--high 150 --steps 12`` at commit f3b6387 are 32.30 fC (store, negative, 1 stored), 35.82 fC (store,
+positive, 0 stored), 54.93 fC (store_n, positive, 1 stored) and 56.21 fC (store_n, negative, 0 stored).
+Section 12 gives the committed values.
+
+11.2 Strike options
+-------------------
+
+The fast method and its repeat changed their ngspice options, so both were run beside the sets they
+replace on every strike of two samples at ten strike starts. The start moves from 1.0 ns in steps of
+12.3 ps, so that each strike meets ngspice's time grid at another phase. No set repeats a stalled strike
+here, so every stall is counted. The four sets are given in the table below. Each differs from the one
+it replaces only in its options.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 16 16 16
+
+   * - Set
+     - Options over the characteriser's
+     - Pulse
+     - Largest step
+     - Used
+   * - fast_before
+     - trtol=7
+     - 17 points
+     - 50 ns
+     - fast method until now
+   * - fast
+     - trtol=7 reltol=1e-3
+     - 17 points
+     - 50 ns
+     - fast method
+   * - repeat_before
+     - none
+     - 200 points
+     - 1 ns
+     - repeat until now
+   * - repeat
+     - trtol=7 reltol=1e-3
+     - 200 points
+     - 1 ns
+     - repeat of a stalled strike
+
+The first sample is the plain latch's 340 strikes of section 11.1 at Q_strike, 3400 at the ten starts,
+from ``python -m shade.study options build/extracted/shade33_dlat_1.spice --schematic
+cells/shade33_dlat_1.cdl --charge 112.4023 --only NAME ... --storage store --storage store_n --high 200
+--steps 12 --offsets 10 --jobs 4``. It adds the critical-charge searches of the four storage faults, 12
+bisection steps from 0 to 200 fC, so that strikes within 0.05 fC of each critical charge are compared
+too. The second is every strike of the defect-free TMR stand-in tests/cases/study/tmr_standin.cdl, three
+copies of the plain latch's schematic with their own GATE and output inverters and a majority voter,
+48 FETs and 23 internal nets. Its 23 internal nets and Q are struck in both polarities and both stored
+values, 960 strikes at the ten starts, from ``python -m shade.study options tests/cases/study/tmr_standin.cdl
+--charge 112.4023 --strike-q --offsets 10 --jobs 3``. Both ran at commit 73c2b00 at the same time, and
+their reports are committed as doc/study/shade33_dlat_1/options.toml and
+doc/study/tmr_standin/options.toml. Each cell and stored value is written and settled once for all
+sets and starts, so the CPU time a verdict counts the strike runs alone and lies below that of section
+11.1. The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 16 17 17
+
+   * - Set
+     - Plain latch stalls
+     - Plain latch CPU s a verdict
+     - Stand-in stalls
+     - Stand-in CPU s a verdict
+     - Differing verdicts
+   * - fast_before
+     - 7 of 3400
+     - 0.0953
+     - 40 of 960
+     - 0.3051
+     -
+   * - fast
+     - 0
+     - 0.0546
+     - 0
+     - 0.1615
+     - 0
+   * - repeat_before
+     - 1 of 3400
+     - 0.4514
+     - 48 of 960
+     - 1.3750
+     -
+   * - repeat
+     - 0
+     - 0.4323
+     - 0
+     - 1.1564
+     - 0
+
+Each new set is compared with the set it replaces on every strike that both judged, at 2 ns, settled and
+in the lost class, and the repeat's verdicts are compared with the fast method's. No verdict differs in
+either sample. On the plain latch, the 7 stalls of fast_before were all the positive strike on store_n
+with 1 stored and MP1's source open, at 7 of the 10 starts, and the one of repeat_before was a positive
+strike on the store with 0 stored and gate_n bridged to stack_p. On the stand-in, fast_before stalled at
+every start on the positive strikes on the three stack_p nodes with 0 stored and the negative strike on
+the voter's node vote_pc with 1 stored. repeat_before stalled on the positive strikes on the three stores
+with 0 stored, at 28 of the 30, and on the negative strikes on vote_p and vote_pc with 1 stored. Both new
+sets cost less, the fast method 1.7 times less on the plain latch and 1.9 times less on the stand-in,
+and the repeat 1.04 and 1.19 times less.
+
+The storage searches are given in the table below, as the upper end of each bracket in fC. The new
+sets move no critical charge by more than the search's step of 0.0488 fC. The fast sets lie 0.10 to
+0.29 fC above the repeat sets, which resolve the pulse more finely.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Storage fault
+     - fast_before
+     - fast
+     - repeat_before
+     - repeat
+   * - store, positive, 0 stored
+     - 35.8398
+     - 35.8398
+     - stalled
+     - 35.6445
+   * - store, negative, 1 stored
+     - 32.2754
+     - 32.3242
+     - 32.1777
+     - 32.1777
+   * - store_n, negative, 0 stored
+     - 56.2012
+     - 56.2500
+     - 56.0547
+     - 56.0547
+   * - store_n, positive, 1 stored
+     - 54.9316
+     - 54.9805
+     - 54.6875
+     - 54.6875
+
+The repeat_before search of the store with 0 stored stalled on one of its steps, so it has no bracket.
+The committed Q_strike of section 12 came from the fast method at trtol=7 and stands, since the new fast
+set moves the largest critical charge by one step, 0.09%. The repeat stays, so a strike that stalls on
+the fast set is run again, and one that stalls again fails the run.
 
 The projected cost of the study of each latch of the plan is given in the table below. It strikes every
 defect, an upper bound, since only escapes are struck. Each verdict costs the measured 0.142 or 1.463
@@ -986,7 +1134,7 @@ settled verdicts differ, the strike count and the count of repeated strikes. The
 
 At ss the negative strike on the store with 1 stored stopped the fast run with a time step too small,
 8.4 ps after the strike began. Its repeat ran to the end and upset the latch, as the same strike does at
-tt and ff. The option comparison of section 11 ran at tt only.
+tt and ff. The option comparison of section 11.2 ran at tt only.
 
 At every corner the strikes on store and store_n upset the latch in both polarities, as does the
 negative strike on gate_n, which opens the transmission gate while D is at the opposite level. The
@@ -1004,29 +1152,38 @@ difference, and the stretch row dc_dlat is printed. The fault drop_external_brid
 tests/faults/drop_external_bridges.patch, which drops the 25 bridges to the ports, and
 spec:defects_dlat must then fail.
 
-The committed tables come from ``signoff sim signoff/shade33.toml defects_dlat`` at commit 531e297,
-copied from its run folder, and a second run on the same commit with the tables in place found no
+The committed tables come from ``signoff sim signoff/shade33.toml defects_dlat`` at commit 0c5686b,
+copied from its run folder, and a second run at commit c606922 with the tables in place found no
 difference. To renew them,
 the three files of build/signoff/shade33.sim.defects_dlat/spec/defects_dlat/tt are copied to
-doc/study/shade33_dlat_1 after such a run. The run took 127 to 141 ngspice CPU s on this machine.
+doc/study/shade33_dlat_1 after such a run. The three runs of this renewal took 119 to 159 ngspice CPU s
+on this machine.
 
 
 14. The plain latch
 ===================
 
 The summary of the committed run, doc/study/shade33_dlat_1/strikes.toml, is given in the table below
-beside the standard latch of the first reference document, Tables 2 and 3.
+beside the summary that the three-period test of the previous harness gave, and beside the standard
+latch of the first reference document, Tables 2 and 3. The new tables come from ``signoff sim
+signoff/shade33.toml defects_dlat`` at commit 0c5686b and the previous ones from the same bench at
+commit 531e297.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 32 17 17 17 17
 
    * - Latch
      - DC
      - SEV
      - PTVF
      - SEV_eff
-   * - shade33_dlat_1, tt
+   * - shade33_dlat_1, tt, five-period test
+     - 70.21%
+     - 50.00%
+     - 56.43%
+     - 50.00%
+   * - shade33_dlat_1, tt, three-period test
      - 65.96%
      - 50.00%
      - 61.88%
@@ -1037,9 +1194,15 @@ beside the standard latch of the first reference document, Tables 2 and 3.
      - 100.0%
      - not given
 
-The test detects 31 of the 47 defects. The stretch bar of dc_dlat is 85%, so the latch stands 19.04
-points short of it. The 16 escapes, their longest wrong time in the test and their SEV are given in
-the table below, from doc/study/shade33_dlat_1/defects.csv and strikes.csv.
+The test detects 33 of the 47 defects. The stretch bar of dc_dlat is 85%, so the latch stands 14.79
+points short of it. The two defects that moved are the bridges from stack_p to GATE and to VSS. In
+hold both tie stack_p low, so the keeper's PMOS MP3 draws a held 1 on the store down to about 1.59 V,
+just above the forward inverter's threshold. The three-period test held the store with D still and saw
+Q wrong for at most 0.31 ns, so both escaped and then lost their state in the strike bench's 1 us settle,
+with SEV 1. D's return in the hold of the second period tips the store over, and Q is now wrong for
+8.18 ns from 32.14 ns. Every other row of the strike table is unchanged. The 14 escapes, their longest
+wrong time in the test and their SEV are given in the table below, from
+doc/study/shade33_dlat_1/defects.csv and strikes.csv.
 
 .. list-table::
    :header-rows: 1
@@ -1050,76 +1213,69 @@ the table below, from doc/study/shade33_dlat_1/defects.csv and strikes.csv.
      - SEV
      - Why the test misses it
    * - open:nmos:GATE:store:D
-     - 1.260
+     - 1.347
      - 50%
      - MP1 still passes both levels, more slowly
    * - open:pmos:gate_n:store:D
-     - 0.329
+     - 0.394
      - 40%
      - MN1 still passes both levels
    * - open:nmos:gate_n:VSS:stack_n
-     - 0.219
+     - 0.258
      - 60%
-     - keeper open, and the test never disturbs a held store
+     - keeper open, and the store keeps its level without it for the 10 ns of a hold
    * - open:nmos:store_n:stack_n:store
-     - 0.218
+     - 0.255
      - 40%
      - keeper open
    * - open:pmos:GATE:VDD:stack_p
-     - 0.219
+     - 0.267
      - 60%
      - keeper open
    * - open:pmos:store_n:stack_p:store
-     - 0.219
+     - 0.268
      - 50%
      - keeper open
    * - bridge:gate_n:stack_p
-     - 0.216
+     - 0.271
      - 60%
      - gate_n is high in hold and holds stack_p where MP4 does
    * - bridge:stack_n:stack_p
-     - 0.221
+     - 0.265
      - 90%
      - MN4 and MP4 fight through it in hold, which weakens the keeper, but the store keeps its level
    * - bridge:stack_n:GATE
-     - 0.216
+     - 0.235
      - 50%
      - GATE is low in hold and holds stack_n where MN4 does
    * - bridge:stack_n:VSS
-     - 0.380
+     - 0.416
      - 50%
      - it bypasses MN4, and the transmission gate outdrives the keeper
    * - bridge:stack_p:Q
-     - 0.247
+     - 0.265
      - 50%
      - Q carries the store's level, so MP3 passes the store's own level
    * - bridge:stack_p:D
-     - 0.221
+     - 0.269
      - 100%, lost
-     - the store decays slowly through MP3
-   * - bridge:stack_p:GATE
-     - 0.309
-     - 100%, lost
-     - the store decays slowly through MP3
+     - the store decays slowly through MP3, and D's return in hold pulls stack_p high again
    * - bridge:stack_p:VDD
-     - 0.309
+     - 0.324
      - 50%
      - it bypasses MP4
-   * - bridge:stack_p:VSS
-     - 0.216
-     - 100%, lost
-     - the store decays slowly through MP3
    * - bridge:store:Q
-     - 0.274
+     - 0.317
      - 40%
      - store and Q carry the same level
 
-Three escapes lose their state unstruck. Each ties stack_p low in hold, through D at the opposite
-level, through GATE or to VSS, so the keeper's PMOS MP3 draws a held 1 on the store toward 0. The
-production test holds each value for 10 ns and sees Q wrong for at most 0.31 ns, while the 1 us settle
-before each strike lets the store fall through the switching point. These three cells count as SEV 1.
+One escape loses its state unstruck. The bridge from stack_p to D ties stack_p to D's opposite level in
+hold, so MP3 draws a held 1 on the store toward 0 as the two bridges above do. D's return to the stored
+level lifts stack_p with it for 0.5 ns, which restores the store instead of tipping it, and the 10 ns
+hold ends before it falls through the threshold. The 1 us settle before each strike lets it fall, so
+this cell counts as SEV 1.
 
-The escapes' SEV lies between 40% and 100%, and the mean over the 16 is the PTVF of 61.88%. Three
+The escapes' SEV lies between 40% and 100%, and the mean over the 14 is the PTVF of 56.43%. Three
 escapes have a lower SEV than the defect-free cell's 50%. With MN3 open, a positive strike on store_n
 no longer pulls the store down through the keeper. With MP1 open, a negative strike on gate_n turns on
 only the open side of the transmission gate, and with the store bridged to Q, the output inverter holds
@@ -1133,8 +1289,9 @@ reference uses a 16 nm predictive model at 0.7 V without parasitics and strikes 
 while this latch is a thick-oxide 3.3 V cell on its extracted netlist, struck with twice its own
 largest critical charge. The reference's text gives no netlist of its standard latch, so the topologies
 are not compared. In this latch the clocked keeper devices sit on the rail side and hold the stack nodes
-at the rails in hold, which takes four of the ten faults out of the SEV and leaves the keeper's opens
-and stack bridges invisible to a test that never disturbs a held store. Both counts are the
+at the rails in hold, which takes four of the ten faults out of the SEV. The keeper's opens and most
+stack bridges stay invisible to the test, whose hold lasts 10 ns and whose only disturbance, D, reaches
+the store only where a defect lets it through. Both counts are the
 reference's, 47 defects from 12 FETs and 5 internal nets.
 
 
@@ -1144,8 +1301,9 @@ reference's, 47 defects from 12 FETs and 5 internal nets.
 The production test and the defect study run at tt only, and the strike bench of the defect-free plain
 latch runs at tt, ss and ff with the strike charge found at tt. Q drives a fixed 10 fF. A level between the rails counts
 by its side of VDD/2, so a defect that holds Q near 1.65 V is judged by a margin of millivolts. The test
-never disturbs a held store, so defects that change only the keeper, such as its four source opens,
-escape it.
+disturbs a held store only through D, which the transmission gate keeps out of a defect-free latch, so
+defects that change only the keeper, such as its four source opens, escape it. The marginal pass at
++0.2 ns ran on the plain latch only, and CI does not run it.
 
 The bench reads Q only. The stores of a hardened latch, which the plan counts apart as hidden errors,
 are not read yet, and the pending row study:hidden_stores stands for them. The charge scale is checked
@@ -1162,6 +1320,11 @@ searches on the plain latch. With the repeat, the same two searches from 400 fC 
 commit f3b6387. A stalled strike is repeated once, and a second stall fails the run. The CPU time of a
 run depends on the machine's load. Two earlier runs of the comparison, on the code before commit
 f3b6387, gave ratios of 13.0 and 10.8 with all 340 verdicts equal.
+
+The option sets of section 11.2 were compared at tt only, on the plain latch's defect-free cell and 16
+defective cells and on the defect-free TMR stand-in. Neither new set stalled there, but the seu_dlat
+bench at ss repeated one stalled strike of the new fast set (section 13), so the repeat is still needed.
+The stand-in is a schematic with no wiring capacitance, not the drawn TMR latch.
 
 The hand results of the tiny latch give every struck cell the same SEV, so they cannot tell PTVF from
 SEV. The unit tests check PTVF and SEV_eff by hand with unequal values. The defect density of 1 per cm2

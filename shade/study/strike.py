@@ -63,7 +63,7 @@ class Method:
 
 # A strike that drives a net more than 1 V past a rail stalled ngspice now and
 # then at trtol=7 alone, and the repeat at the characteriser's options stalled
-# too. reltol=1e-3 on top of trtol=7 stalled neither (doc/study.rst, section 11).
+# too. reltol=1e-3 on top of trtol=7 stalled neither (doc/study.rst, section 11.2).
 FAST     = Method("fast",      "trtol=7 reltol=1e-3", "coarse", FAST_STEP_NS)
 REPEAT   = Method("repeat",    "trtol=7 reltol=1e-3", "fine",   LITERAL_STEP_NS)
 
