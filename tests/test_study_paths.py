@@ -158,15 +158,9 @@ UNSTRUCK = "result none none 0 0 3.3 3.3\n"
 HELD     = "result store positive 2.3125e-14 2.3125E-14 3.3 3.3\n"
 FLIPPED  = "result store negative 2.3125e-14 -2.3125E-14 0.1 0.1\n"
 
-# the form of test_study_strike.py, with the stalled fault's result line lacking Q
-STALL = """doAnalyses: TRAN:  Timestep too small; time = 1.01071e-09, timestep = 1.25e-20: trouble with node "vdd"
-tran simulation(s) aborted
-Error: measure  early  find(AT) : out of interval
-Error: measure  final  find(AT) : out of interval
-Error: &early: no such variable.
-Error: &final: no such variable.
-result store negative 2.3125e-14 -2.3125E-14
-"""
+# a stalled strike's lines, then its result line lacking Q
+STALL = ((TESTS / "cases" / "study" / "stalled_strike.txt").read_text() +
+         "result store negative 2.3125e-14 -2.3125E-14\n")
 
 
 def stalled():

@@ -169,13 +169,7 @@ def test_stalled_strike_is_set_apart():
     assert stalled == [NEGATIVE]
 
 
-STALL = """doAnalyses: TRAN:  Timestep too small; time = 1.01071e-09, timestep = 1.25e-20: trouble with node "vdd"
-tran simulation(s) aborted
-Error: measure  early  find(AT) : out of interval
-Error: measure  final  find(AT) : out of interval
-Error: &early: no such variable.
-Error: &final: no such variable.
-"""
+STALL = (TESTS / "cases" / "study" / "stalled_strike.txt").read_text()
 
 
 FALLBACK = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"

@@ -2,14 +2,13 @@
 # options.py : strike option sets side by side
 # ----------------------------------------------------------------------------
 
-import resource
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from shade.characterise.run import run_all
 from shade.study import runner, strike
 from shade.study.strength import upsetting
-from shade.study.vulnerability import STORED
+from shade.study.vulnerability import STORED, timed
 
 # The strike start moves by a step that no pulse time or ngspice step divides,
 # so that each offset meets the time grid at a different phase.
@@ -61,13 +60,6 @@ class Search:
             return strike.critical_charge(self.task, program, self.fault, 0.0, self.high, self.steps, self.settled)
         except strike.Stalled as stall:
             return stall
-
-
-def timed(tasks, jobs):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found = run_all(tasks, jobs)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return found, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 # ---------------------------------------------------------------- verdicts
