@@ -907,7 +907,11 @@ sets and starts, so the CPU time a verdict counts the strike runs alone and lies
 
 Each new set is compared with the set it replaces on every strike that both judged, at 2 ns, settled and
 in the lost class, and the repeat's verdicts are compared with the fast method's. No verdict differs in
-either sample. On the plain latch, the 7 stalls of fast_before were all the positive strike on store_n
+either sample. Every strike that ran to its end measured its injected charge within 2% of Q_strike, at
+every start and in every set, since a strike outside it fails the run. The sample holds the bridged
+stack nodes that measured up to 5.9% high with the current source. The start where they did, 12 steps
+of 12.3 ps after 1.0 ns, lies outside these ten, and tests/test_study_strike.py,
+test_strike_on_a_net_bridged_to_a_port_injects_the_charge, strikes there. On the plain latch, the 7 stalls of fast_before were all the positive strike on store_n
 with 1 stored and MP1's source open, at 7 of the 10 starts, and the one of repeat_before was a positive
 strike on the store with 0 stored and gate_n bridged to stack_p. On the stand-in, fast_before stalled at
 every start on the positive strikes on the three stack_p nodes with 0 stored and the negative strike on

@@ -72,8 +72,8 @@ class Sequence:
         # D edges stay clear of GATE's edges
         least, most = EDGE_NS - AWAY_NS, RETURN_NS - EDGE_NS
         if not least - 1e-9 <= self.hold_shift_ns <= most + 1e-9:
-            raise ProductionError(f"a hold shift of {self.hold_shift_ns:g} ns moves a D edge onto a GATE edge; "
-                                  f"it must lie within {least:g} to {most:g} ns")
+            raise ProductionError(f"a hold shift of {self.hold_shift_ns:g} ns moves a D edge onto a GATE edge, "
+                                  f"and it must lie within {least:g} to {most:g} ns")
 
         half, shift = self.period_ns / 2, self.hold_shift_ns
         for cycle, (value, mode) in enumerate(self.writes):
