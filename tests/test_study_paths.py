@@ -129,6 +129,8 @@ def test_strike_command_with_an_unknown_defect_stops(tmp_path):
     (["strength", TINY, "--storage", "store", "--strike-q"], "--strike-q"),
     (["seu", "--strength", "x.toml", "--out", "x"], "--out"),
     (["defects", "--strength", "x.toml", "--density", 2], "--density"),
+    (["list", TINY, "--corner", "tt"], "--corner"),
+    (["list", TINY, f"--jobs={os.cpu_count()}"], "--jobs"),
 ])
 def test_option_that_the_action_does_not_read_is_refused(tmp_path, arguments, option):
     finished = study(*arguments)

@@ -180,41 +180,46 @@ def compare(args, corner, out, command):
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="python -m shade.study", description="defect study of a latch")
+    parser = argparse.ArgumentParser(prog="python -m shade.study", description="defect study of a latch",
+                                     allow_abbrev=False)
     parser.add_argument("action", choices=list(USES))
     parser.add_argument("netlist", nargs="?", help="latch netlist; seu and defects take it from signoff")
-    parser.add_argument("--schematic", help="CDL whose s terminal breaks a tie of the source rule")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--config", default=conditions.CONFIG)
-    parser.add_argument("--out", help="folder of defects.csv and summary.toml")
-    parser.add_argument("--work", help="run folders (default: OUT/work)")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--only", action="append", help="one defect; repeat for more (default: all)")
-    parser.add_argument("--sensitivity", type=float,
-                        help="also test with every D edge of the hold phase moved by this many ns")
-    parser.add_argument("--offsets", type=int, default=10, help="strike starts of the options comparison")
-    parser.add_argument("--charge", type=float, help="strike charge in fC")
-    parser.add_argument("--strike-q", action="store_true", help="strike Q too, as in a hardened latch")
-    parser.add_argument("--area", type=float, help="cell area in um2 (default: from lef/shade33.lef)")
-    parser.add_argument("--density", type=float, default=vulnerability.DENSITY_CM2,
-                        help="defect density in 1/cm2 for the product quality")
-    parser.add_argument("--net", help="struck net of the critical-charge search")
-    parser.add_argument("--polarity", choices=strike.POLARITIES)
-    parser.add_argument("--stored", type=int, choices=(0, 1))
-    parser.add_argument("--high", type=float, default=200.0, help="upper charge of the search in fC")
-    parser.add_argument("--steps", type=int, default=10, help="bisection steps of the search")
-    parser.add_argument("--switching", action="store_true",
-                        help="also the charge that a slow ramp needs to switch Q, for a net with no driver in hold")
-    parser.add_argument("--storage", action="append", help="a storage net of the plain latch; repeat for more")
-    parser.add_argument("--strength", help="report that holds Q_strike, written by the strength action")
-    parser.add_argument("--committed", help="committed strike table that the defects bench must equal")
+    flags = {}
+
+    def option(*names, **settings):
+        action = parser.add_argument(*names, **settings)
+        flags.update(dict.fromkeys(action.option_strings, action.dest))
+
+    option("--schematic", help="CDL whose s terminal breaks a tie of the source rule")
+    option("--corner", default="tt")
+    option("--config", default=conditions.CONFIG)
+    option("--out", help="folder of defects.csv and summary.toml")
+    option("--work", help="run folders (default: OUT/work)")
+    option("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    option("--only", action="append", help="one defect; repeat for more (default: all)")
+    option("--sensitivity", type=float, help="also test with every D edge of the hold phase moved by this many ns")
+    option("--offsets", type=int, default=10, help="strike starts of the options comparison")
+    option("--charge", type=float, help="strike charge in fC")
+    option("--strike-q", action="store_true", help="strike Q too, as in a hardened latch")
+    option("--area", type=float, help="cell area in um2 (default: from lef/shade33.lef)")
+    option("--density", type=float, default=vulnerability.DENSITY_CM2,
+           help="defect density in 1/cm2 for the product quality")
+    option("--net", help="struck net of the critical-charge search")
+    option("--polarity", choices=strike.POLARITIES)
+    option("--stored", type=int, choices=(0, 1))
+    option("--high", type=float, default=200.0, help="upper charge of the search in fC")
+    option("--steps", type=int, default=10, help="bisection steps of the search")
+    option("--switching", action="store_true",
+           help="also the charge that a slow ramp needs to switch Q, for a net with no driver in hold")
+    option("--storage", action="append", help="a storage net of the plain latch; repeat for more")
+    option("--strength", help="report that holds Q_strike, written by the strength action")
+    option("--committed", help="committed strike table that the defects bench must equal")
     args = parser.parse_args()
 
     try:
         command = shlex.join(["python", "-m", "shade.study"] + sys.argv[1:])
-        unused = [name for name, value in vars(args).items()
-                  if name not in ("action", "netlist") and name not in USES[args.action]
-                  and value != parser.get_default(name)]
+        given = [flags[token.split("=")[0]] for token in sys.argv[1:] if token.split("=")[0] in flags]
+        unused = [name for name in given if name not in USES[args.action]]
         if unused:
             raise runner.StudyError(f"{args.action} does not use --{unused[0].replace('_', '-')}")
         if args.action in ("seu", "defects"):
