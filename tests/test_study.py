@@ -446,6 +446,36 @@ def outcome():
     return runner.Outcome("tiny_latch", "tt", production.Verdict(0.207, 22.05, False), rows, 1.5)
 
 
+def shifted(found):
+    rows = [runner.Row(row.defect, production.Verdict(row.verdict.longest_ns, row.verdict.from_ns, found[row.defect]))
+            for row in outcome().rows]
+    return runner.Outcome("tiny_latch", "tt", outcome().clean, rows, 1.4, 0.2)
+
+
+@pytest.mark.parametrize("found, names", [
+    ({"open:nmos:GATE:VSS:gate_n": False, "bridge:gate_n:VSS": True},  []),
+    ({"open:nmos:GATE:VSS:gate_n": True,  "bridge:gate_n:VSS": True},  ["open:nmos:GATE:VSS:gate_n"]),
+    ({"open:nmos:GATE:VSS:gate_n": False, "bridge:gate_n:VSS": False}, ["bridge:gate_n:VSS"]),
+])
+def test_marginal_defects_change_their_verdict_in_either_direction(found, names):
+    assert runner.marginal(outcome(), shifted(found)) == names
+
+
+def test_shifted_test_of_other_defects_fails():
+    other = shifted({"open:nmos:GATE:VSS:gate_n": False, "bridge:gate_n:VSS": True})
+    other.rows = other.rows[:1]
+    with pytest.raises(runner.StudyError, match="hold different defects"):
+        runner.marginal(outcome(), other)
+
+
+def test_summary_names_the_marginal_defects(tmp_path):
+    found = {"open:nmos:GATE:VSS:gate_n": True, "bridge:gate_n:VSS": True}
+    runner.write_summary(tmp_path / "summary.toml", outcome(), "python -m shade.study test x", "x.cdl", shifted(found))
+    summary = tomllib.loads((tmp_path / "summary.toml").read_text())
+    assert summary["marginal"] == ["open:nmos:GATE:VSS:gate_n"]
+    assert (summary["hold_shift_ns"], summary["shifted_detected"]) == (0.2, 2)
+
+
 def test_table_and_summary_are_written(tmp_path):
     runner.write_table(tmp_path / "defects.csv", outcome())
     runner.write_summary(tmp_path / "summary.toml", outcome(), "python -m shade.study test x", "x.cdl")

@@ -79,6 +79,7 @@ def test_critical_command_prints_the_bracket_and_exits_zero(tmp_path):
     assert found
     held, upset = (float(text) for text in found.groups())
     assert upset - held == pytest.approx(40 / 2 ** 3, abs=1e-4)
+    assert "slow ramp" not in finished.stdout
 
 
 def test_critical_command_whose_upper_charge_holds_exits_one(tmp_path):

@@ -192,6 +192,10 @@ def test_log_without_failures_is_no_stall():
     assert not strike.stall_only(RunError("other", "No. of Data Rows : 90\n"))
 
 
+def test_operating_point_fallback_alone_is_no_stall():
+    assert not strike.stall_only(RunError("fallback", FALLBACK + "Note: Transient op finished successfully\n"))
+
+
 @pytest.mark.parametrize("stalls", [False, True])
 def test_stalled_unstruck_run_fails(stalls):
     with pytest.raises(StrikeError, match="unreadable result line"):
