@@ -536,11 +536,12 @@ are scaled so that their trapezoid integral equals the charge exactly.
 The strike enters the net through a 0 V sense source, and every strike run integrates the sense current
 over the run. A run whose injected charge is more than 2% from the strike charge fails.
 
-Each stored value is set up as the production test would set it. GATE is high for the first 10 ns of
-each 20 ns period, and D is written through it. The first period writes the opposite value from the
-operating point, the second writes the stored value 2 ns after GATE rises, and D turns to the opposite
-level 0.3 ns after GATE falls at 30 ns. The cell then holds for 1 us before any strike, which covers the
-140 ns time constant of a 10 MOhm open. Both stored values are struck with D at the opposite level.
+Each stored value is set up as the production test's first two periods set it. GATE is high for the
+first 10 ns of each 20 ns period, and D is written through it. The first period writes the opposite
+value from the operating point, the second writes the stored value 2 ns after GATE rises, and D turns
+to the opposite level 0.3 ns after GATE falls at 30 ns and stays there. The strike bench has no return
+of D in hold. The cell then holds for 1 us before any strike, which covers the 140 ns time constant of a
+10 MOhm open. Both stored values are struck with D at the opposite level.
 
 Every struck run is compared with an unstruck run of the same cell and stored value. Q is read 2 ns
 after the strike and at the end of the verdict window, and each reading is judged against the unstruck
