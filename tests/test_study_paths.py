@@ -112,6 +112,13 @@ def test_strike_command_studies_only_the_named_defects(tmp_path):
     assert struck == {"000", "001"}
 
 
+def test_test_command_with_a_shift_onto_a_gate_edge_stops_before_any_run(tmp_path):
+    finished = study("test", TINY, "--sensitivity", 0.3, "--out", tmp_path)
+    assert finished.returncode == 1
+    assert "moves a D edge onto a GATE edge" in finished.stderr
+    assert not (tmp_path / "work").exists()
+
+
 def test_strike_command_with_an_unknown_defect_stops(tmp_path):
     finished = study("strike", TINY, "--charge", 23.125, "--area", 31.0464, "--only", "bridge:gate_n:VPP",
                      "--out", tmp_path)

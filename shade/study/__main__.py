@@ -12,7 +12,7 @@ from shade.characterise import conditions
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
 from shade.characterise.run import RunError, ngspice
-from shade.study import bench, options, runner, strength, strike, vulnerability
+from shade.study import bench, options, production, runner, strength, strike, vulnerability
 from shade.study.defects import defect_set
 from shade.study.figures import FigureError
 from shade.study.netlist import NetlistError, read
@@ -258,6 +258,8 @@ def main():
                   f"{study.verdicts} strike verdicts, ngspice {study.cpu_seconds:.1f} CPU s, tables in {out}")
             return 0
         work = Path(args.work) if args.work else out / "work"
+        if args.sensitivity is not None:
+            production.check_shift(args.sensitivity)
         outcome = runner.production_test(args.netlist, corner, work, args.jobs, args.schematic, args.only)
         shifted = None
         if args.sensitivity is not None:

@@ -51,6 +51,14 @@ def detected(longest_ns, period_ns=PERIOD_NS):
 
 # ---------------------------------------------------------------- stimulus
 
+def check_shift(shift_ns):
+    """A hold shift keeps every D edge clear of GATE's edges."""
+    least, most = EDGE_NS - AWAY_NS, RETURN_NS - EDGE_NS
+    if not least - 1e-9 <= shift_ns <= most + 1e-9:
+        raise ProductionError(f"a hold shift of {shift_ns:g} ns moves a D edge onto a GATE edge, "
+                              f"and it must lie within {least:g} to {most:g} ns")
+
+
 @dataclass
 class Sequence:
     """GATE and D of the test, as edges of (start in ns, new level).
@@ -69,11 +77,7 @@ class Sequence:
                                   f"or {AS_OPENING}: {self.writes}")
         if any(value == self.writes[cycle][0] for cycle, (value, _) in enumerate(self.writes[1:])):
             raise ProductionError(f"each write must change the stored value: {self.writes}")
-        # D edges stay clear of GATE's edges
-        least, most = EDGE_NS - AWAY_NS, RETURN_NS - EDGE_NS
-        if not least - 1e-9 <= self.hold_shift_ns <= most + 1e-9:
-            raise ProductionError(f"a hold shift of {self.hold_shift_ns:g} ns moves a D edge onto a GATE edge, "
-                                  f"and it must lie within {least:g} to {most:g} ns")
+        check_shift(self.hold_shift_ns)
 
         half, shift = self.period_ns / 2, self.hold_shift_ns
         for cycle, (value, mode) in enumerate(self.writes):

@@ -525,16 +525,15 @@ class FastTask:
         aborted = len(re.findall(r"^\s*tran simulation\(s\) aborted", log, re.M))
         if aborted != len(stalled):
             raise StrikeError(f"{strikes}: {aborted} transients stopped short and {len(stalled)} results lack Q")
-        if self.repeat is not None:
-            for number, fault in enumerate(stalled):
-                again = strikes.parent / f"{name}_again{number:02d}"
-                retry = self.deck(settled, [fault], charge, self.repeat)
-                found.append(results(production.run_study(Task(again, retry), program, run), again)[1])
-        left = [] if self.repeat is not None else stalled
+        repeated, left = (stalled, []) if self.repeat is not None else ([], stalled)
+        for number, fault in enumerate(repeated):
+            again = strikes.parent / f"{name}_again{number:02d}"
+            retry = self.deck(settled, [fault], charge, self.repeat)
+            found.append(results(production.run_study(Task(again, retry), program, run), again)[1])
         if len(found) + len(left) != len(faults) + 1:
             raise StrikeError(f"{strikes}: {len(found) + len(left)} results for {len(faults) + 1} runs")
         outcome = judge(self.stored, found, self.corner.vdd)
-        outcome.repeated = [fault.name for fault in stalled] if self.repeat is not None else []
+        outcome.repeated = [fault.name for fault in repeated]
         outcome.stalled = left
         return outcome
 
