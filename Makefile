@@ -79,7 +79,7 @@ platform: lef
 	grep -q '$(abspath $(FLOW_PLATFORM))/sg13g2.map' $(FLOW_PLATFORM)/sg13g2.lyt
 
 block: platform lib
-	$(PYTHON) -m shade.block --lef $(LEF) --platform block/platform/config.mk \
+	$(PYTHON) -m shade.block.coverage --lef $(LEF) --platform block/platform/config.mk \
 		block/island_ctrl/island_ctrl.v
 	rm -rf $(BLOCK)
 	mkdir -p $(FLOW_WORK)
@@ -90,20 +90,20 @@ block: platform lib
 
 # These read the block that make block built last and build nothing.
 block-timing: $(VENV)
-	$(PYTHON) -m shade.margin $(FLOW_REPORTS)/setup_paths_slow.rpt $(FLOW_REPORTS)/setup_paths_fast.rpt \
+	$(PYTHON) -m shade.block.margin $(FLOW_REPORTS)/setup_paths_slow.rpt $(FLOW_REPORTS)/setup_paths_fast.rpt \
 		--period $(FLOW_REPORTS)/least_period_slow.rpt
 	cat $(FLOW_REPORTS)/clock_tree_slow.rpt
 
 # Random inputs favour a running island, so that the sequencer reaches
 # every state. The period is the SDC's.
 gatesim: $(VENV)
-	$(PYTHON) -m shade.gatesim --netlist $(BLOCK)/6_final.v --rtl $(ISLAND)/island_ctrl.v --models $(VERILOG) \
+	$(PYTHON) -m shade.block.gatesim --netlist $(BLOCK)/6_final.v --rtl $(ISLAND)/island_ctrl.v --models $(VERILOG) \
 		--top island_ctrl --clock clock --reset reset --strobe strobe \
 		--period-ps $$(tclsh block/platform/clock_period.tcl $(ISLAND)/island_ctrl.sdc) \
 		--cycles 10000 --seed 1 --bias reset=0.02 --bias enable=0.95 --bias fault_n=0.98
 
 register: $(VENV)
-	$(PYTHON) -m shade.register --map block/platform/cells_register.v \
+	$(PYTHON) -m shade.block.register --map block/platform/cells_register.v \
 		--liberty tt=$(LIB)/shade33_tt_3p30V_25C.lib --liberty ss=$(LIB)/shade33_ss_3p00V_125C.lib \
 		--liberty ff=$(LIB)/shade33_ff_3p60V_m40C.lib
 

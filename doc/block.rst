@@ -99,7 +99,7 @@ on the named gates after synthesis. The latches are not held, because clock tree
 their GATE pins onto its own buffered net and a held instance refuses that. They keep their names
 through the flow all the same. Fill cells are placed by the flow from the platform's FILL_CELLS.
 
-``python -m shade.block`` runs first in ``make block``. It reads the row cells from the LEF, which are
+``python -m shade.block.coverage`` runs first in ``make block``. It reads the row cells from the LEF, which are
 the macros of CLASS CORE, and fails unless the RTL instantiates each one that is not a spacer and the
 platform lists each spacer in FILL_CELLS. A cell that lands in the LEF therefore stops the block until
 the RTL uses it.
@@ -285,7 +285,7 @@ any latch borrows.
 
 The margin of the block is therefore taken with the borrow that is still allowed. corners.tcl writes
 the worst setup path of every endpoint at each corner, with OpenSTA's time borrowing information, and
-``python -m shade.margin`` gives each endpoint's margin. At an output port the margin is the slack.
+``python -m shade.block.margin`` gives each endpoint's margin. At an output port the margin is the slack.
 At a latch it is the slack plus the maximum borrow less the borrow taken, which is how much later the
 data may arrive before the latch's closing edge. The
 borrow already taken is part of the slack of the paths that start at the latch, so the least margin
@@ -436,7 +436,7 @@ the flow's hold buffers cover (section 3.1).
 5. Gate-level simulation
 ========================
 
-``make gatesim`` runs ``python -m shade.gatesim``, which simulates the routed netlist that the flow
+``make gatesim`` runs ``python -m shade.block.gatesim``, which simulates the routed netlist that the flow
 writes without its fill cells (6_final.v) against the RTL in Icarus Verilog, with the library's
 Verilog models and their specify delays (``-gspecify``). The RTL's module is renamed so that both
 models sit side by side in one testbench, and the cells that the RTL names take the same models.
@@ -463,7 +463,7 @@ netlist, a missing simulator and a netlist without the top module must also fail
 ========================
 
 The slack figures come from OpenSTA on the Liberty tables, which sign-off's arcs check compares with
-ngspice cell by cell but not along a routed path. ``python -m shade.critical_path`` therefore simulates
+ngspice cell by cell but not along a routed path. ``python -m shade.block.critical_path`` therefore simulates
 a routed path of the slow corner again. corners.tcl writes the worst setup path of each path group at
 the slow corner into the flow's reports folder as worst_paths_slow.rpt, and after them the worst path
 from an input port to an output port. The module chains only gates whose output follows an input, so

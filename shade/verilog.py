@@ -8,9 +8,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from shade import liberty
+from shade import liberty_reader
 from shade.lef import LefError, read_ports
-from shade.liberty import LibertyError
+from shade.liberty_reader import LibertyError
 from shade.logic import Expression, LogicError
 
 TRANSITION_NS = 0.1
@@ -377,7 +377,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        text = library_text(liberty.read(args.liberty), Path(args.liberty).name, out.name, args.cdl)
+        text = library_text(liberty_reader.read(args.liberty), Path(args.liberty).name, out.name, args.cdl)
     except (LibertyError, VerilogError, LogicError, LefError, OSError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1

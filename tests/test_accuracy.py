@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from shade import liberty as reader
+from shade import liberty_reader as reader
 from shade import logic
 from shade.characterise import deck, grid, latch, run
 from shade.characterise.measure import crossing, edge, read_printed, read_waveforms

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from shade import critical_path, liberty
+from shade import liberty_reader
+from shade.block import critical_path
 from shade.characterise import conditions
 from shade.characterise.run import RunError
-from shade.critical_path import PathError
+from shade.block.critical_path import PathError
 
 ROOT     = Path(__file__).parent.parent
 CASE     = Path(__file__).parent / "cases" / "critical_path" / "worst_path_slow.rpt"
@@ -155,7 +156,7 @@ def test_edges_against_the_arc_sense_fail():
     text = text.replace("1.4164 v _099_/Y", "1.4164 ^ _099_/Y").replace("1.4170 v _153_/A", "1.4170 ^ _153_/A")
     path = critical_path.stages(critical_path.read_report(text))
     with pytest.raises(PathError, match="contradict"):
-        critical_path.bench(path, ss_corner(), NETLISTS, liberty.read(SLOW_LIB))
+        critical_path.bench(path, ss_corner(), NETLISTS, liberty_reader.read(SLOW_LIB))
 
 
 def test_load_below_the_next_pin_fails():
@@ -163,14 +164,14 @@ def test_load_below_the_next_pin_fails():
                                "   0.0010    0.1447    0.1607    1.2358 ^ _098_/Y")
     path = critical_path.stages(critical_path.read_report(text))
     with pytest.raises(PathError, match="below the next pin"):
-        critical_path.bench(path, ss_corner(), NETLISTS, liberty.read(SLOW_LIB))
+        critical_path.bench(path, ss_corner(), NETLISTS, liberty_reader.read(SLOW_LIB))
 
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     path = critical_path.stages(critical_path.read_report(case_text()))
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(RunError, match="not on the PATH"):
-        critical_path.simulate(path, ss_corner(), NETLISTS, liberty.read(SLOW_LIB), tmp_path / "run")
+        critical_path.simulate(path, ss_corner(), NETLISTS, liberty_reader.read(SLOW_LIB), tmp_path / "run")
 
 
 # ---------------------------------------------------------------- limits
@@ -220,5 +221,5 @@ def test_routed_worst_path_agrees_with_ngspice(tmp_path):
     chosen, _ = critical_path.choose(critical_path.read_paths(LIVE.read_text()))
     path = critical_path.stages(critical_path.read_report(chosen.text))
     report = critical_path.reported(path)
-    simulated = critical_path.simulate(path, ss_corner(), NETLISTS, liberty.read(SLOW_LIB), tmp_path / "run")
+    simulated = critical_path.simulate(path, ss_corner(), NETLISTS, liberty_reader.read(SLOW_LIB), tmp_path / "run")
     assert critical_path.compare(path, report, simulated) == []

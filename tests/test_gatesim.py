@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from shade import gatesim
-from shade.gatesim import GatesimError, Port
+from shade.block import gatesim
+from shade.block.gatesim import GatesimError, Port
 
 ROOT   = Path(__file__).parent.parent
 CASES  = Path(__file__).parent / "cases" / "gatesim"
@@ -77,7 +77,16 @@ def test_port_not_ending_at_bit_zero_fails():
 @pytest.mark.parametrize("text, count", [("", 0), (RTL.read_text() * 2, 2)])
 def test_rename_needs_one_declaration(text, count):
     with pytest.raises(GatesimError, match=f"declares module toggle {count} times"):
-        gatesim.renamed(text, "toggle", "toggle_rtl")
+        gatesim.renamed(text, "toggle")
+
+
+def test_rename_reaches_every_module_and_instance():
+    text = (RTL.read_text() + "\nmodule stage (input wire a, output wire y);\n    assign y = a;\nendmodule\n"
+            + "\nmodule pair (input wire a, output wire y);\n    stage first (.a(a), .y(y));\nendmodule\n")
+    renamed = gatesim.renamed(text, "toggle")
+    assert "module toggle_rtl" in renamed and "module stage_rtl" in renamed and "module pair_rtl" in renamed
+    assert "    stage_rtl first (.a(a), .y(y));" in renamed
+    assert "module toggle " not in renamed and "module stage " not in renamed
 
 
 # ---------------------------------------------------------------- bench
@@ -119,6 +128,12 @@ def test_strobe_on_the_reset_fails():
 def test_wide_strobe_fails():
     with pytest.raises(GatesimError, match="strobe level"):
         gatesim.bench("wide", gatesim.ports_of(WIDE, "wide"), "clock", "clear", 5.0, 10, 1, {}, ["level"])
+
+
+def test_port_named_like_a_bench_signal_fails():
+    ports = toggle_ports() + [Port("seed", "input", 1)]
+    with pytest.raises(GatesimError, match="port seed of toggle has the name of a testbench signal"):
+        make_bench(ports=ports)
 
 
 def test_period_of_four_sample_offsets_fails():

@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shade import liberty as reader
+from shade import liberty_reader as reader
 from shade import logic
 from shade.characterise import cell as benches
-from shade.characterise import deck, grid, latch, liberty, run
+from shade.characterise import deck, grid, latch, liberty_writer, run
 from shade.characterise.__main__ import plan_of
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError, read_printed
@@ -389,7 +389,7 @@ def test_short_of_uses_the_floor_near_zero():
 def test_published_value_is_printed_exactly_and_not_below_the_found_one(value):
     shown = latch.published(value)
     assert shown >= value
-    assert float(liberty.number(shown)) == shown
+    assert float(liberty_writer.number(shown)) == shown
     assert shown - value <= 10 ** (math.floor(math.log10(abs(value) or 1)) - 5) + 1e-15
 
 
@@ -403,7 +403,7 @@ def test_capacitance_states_free_the_stored_value_only_while_opaque():
 def test_leakage_reads_each_state_and_checks_its_q():
     text, states = latch.leakage_deck(CELL, CORNER, NETLIST)
     assert text.count("shade33_dlat_1\n") == 6 and "dc vsweep 0 2 0.02" in text
-    assert [liberty.condition(state) for state in states] == [
+    assert [liberty_writer.condition(state) for state in states] == [
         "!D&!GATE&!Q", "!D&!GATE&Q", "!D&GATE&!Q", "D&!GATE&!Q", "D&!GATE&Q", "D&GATE&Q"]
     log = "".join(f"power_{n} = {n + 1}e-12\nq_{n} = {VDD * state['Q']:.6g}\n" for n, state in enumerate(states))
     assert [power for _, power in latch.leakage(log, states, CELL, VDD)] == pytest.approx([1, 2, 3, 4, 5, 6])
@@ -435,9 +435,9 @@ def latch_result():
 
 
 def test_latch_liberty_has_the_kit_shape():
-    text = liberty.library(CORNER, [latch_result()], {}, "build/extracted")
+    text = liberty_writer.library(CORNER, [latch_result()], {}, "build/extracted")
     library = reader.parse(text)
-    template = library.subgroup("lu_table_template", liberty.CONSTRAINT)
+    template = library.subgroup("lu_table_template", liberty_writer.CONSTRAINT)
     assert template.value("variable_1") == "constrained_pin_transition"
     assert template.value("variable_2") == "related_pin_transition"
     cell = library.subgroup("cell", "shade33_dlat_1")
@@ -509,7 +509,7 @@ def characterised(tmp_path_factory):
         patch.setattr(grid, "CONSTRAINT_SLEWS_NS", [0.1])
         tasks = latch.plan(CELL, CORNER, NETLIST, folder)
         result = latch.collect(CELL, CORNER, 31.0464, tasks, run.run_all(tasks, 1))
-        text = liberty.library(CORNER, [result], {}, str(NETLIST.parent))
+        text = liberty_writer.library(CORNER, [result], {}, str(NETLIST.parent))
     return result, text
 
 

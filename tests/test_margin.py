@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from shade import margin
-from shade.critical_path import PathError, read_paths
+from shade.block import margin
+from shade.block.critical_path import PathError, read_paths
 
 CASES  = Path(__file__).parent / "cases" / "margin"
 PATHS  = CASES / "setup_paths_slow.rpt"

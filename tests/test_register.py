@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from shade import liberty, register
-from shade.register import RegisterError
+from shade import liberty_reader
+from shade.block import register
+from shade.block.register import RegisterError
 
 ROOT    = Path(__file__).parent.parent
 CASES   = Path(__file__).parent / "cases" / "register"
@@ -98,7 +99,7 @@ def constraint(library, kind, table, gate_slew):
 
 @pytest.fixture(scope="module")
 def typical():
-    return liberty.read(TYPICAL)
+    return liberty_reader.read(TYPICAL)
 
 
 @pytest.fixture(scope="module")

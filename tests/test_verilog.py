@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from shade import liberty, verilog
+from shade import liberty_reader
+from shade import verilog
 from shade.verilog import VerilogError
 
 SCHEMATICS = {
@@ -126,7 +127,7 @@ def cdl(tmp_path):
 
 
 def generate(text, cdl):
-    return verilog.library_text(liberty.parse(text), "shade33_test.lib", "shade33.v", cdl)
+    return verilog.library_text(liberty_reader.parse(text), "shade33_test.lib", "shade33.v", cdl)
 
 
 def paths(text):
@@ -358,7 +359,7 @@ def test_latch_module(cdl):
 @pytest.mark.parametrize("points", ["0.1, 0.5, 2.5", "0.02, 0.1, 2.5"], ids=["corner", "middle"])
 def test_latch_values_are_table_entries(points, cdl):
     text = edit(LATCH.read_text(), '"0.1, 0.5, 2.5"', f'"{points}"')
-    cell = liberty.parse(text).subgroup("cell", "shade33_dlat_1")
+    cell = liberty_reader.parse(text).subgroup("cell", "shade33_dlat_1")
 
     # written value, table entry, allowed difference
     pairs = []

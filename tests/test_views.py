@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from shade import liberty, logic, verilog
+from shade import liberty_reader
+from shade import logic, verilog
 from shade.characterise import conditions, deck, grid, run
 from shade.characterise.measure import edge, read_waveforms
 
@@ -28,7 +29,7 @@ def corners():
 # ---------------------------------------------------------------- specify
 
 def test_specify_delays_are_their_table_entries():
-    library = liberty.read(TYPICAL)
+    library = liberty_reader.read(TYPICAL)
     text = MODELS.read_text()
     checked = 0
     for match in MODULE.finditer(text):
@@ -62,7 +63,7 @@ def constraint(cell, pin, kind, table, transitions):
 
 
 def test_latch_checks_are_their_table_entries():
-    cell = liberty.read(TYPICAL).subgroup("cell", "shade33_dlat_1")
+    cell = liberty_reader.read(TYPICAL).subgroup("cell", "shade33_dlat_1")
     module = next(m.group(0) for m in MODULE.finditer(MODELS.read_text()) if m.group(1) == "shade33_dlat_1")
     at = (verilog.TRANSITION_NS, verilog.TRANSITION_NS)
     pairs = SETUPHOLD.findall(module)
@@ -87,7 +88,7 @@ def limited_outputs():
     """(corner, cell, output pin group) of every output that has a max_capacitance."""
     found = []
     for corner in corners():
-        library = liberty.read(ROOT / "lib" / f"{corner.library}.lib")
+        library = liberty_reader.read(ROOT / "lib" / f"{corner.library}.lib")
         for cell in library.subgroups("cell"):
             for pin in cell.subgroups("pin"):
                 if pin.value("max_capacitance") is not None:

@@ -15,7 +15,7 @@ foreach corner $::env(CORNERS) {
 
 # A latch that borrows shows a slack of zero, so the worst setup path of
 # every endpoint is written with its time borrowing information, from which
-# python -m shade.margin finds the margin that is left.
+# python -m shade.block.margin finds the margin that is left.
 foreach corner $::env(CORNERS) {
   report_checks -path_delay max -scenes $corner -group_path_count 100000 -endpoint_path_count 1 \
     -format full -digits 4 > $::env(REPORTS_DIR)/setup_paths_$corner.rpt
@@ -31,7 +31,7 @@ report_clock_skew -setup -scenes slow -digits 4 >> $tree
 
 # Worst setup path of each path group at the slow corner, then the worst
 # from an input port to an output port. A path that starts or ends at a
-# latch cannot be chained in ngspice, so python -m shade.critical_path
+# latch cannot be chained in ngspice, so python -m shade.block.critical_path
 # simulates the worst port to port path again and names the worse ones.
 set fields {capacitance slew input_pin}
 set paths  $::env(REPORTS_DIR)/worst_paths_slow.rpt

@@ -12,7 +12,7 @@ from pathlib import Path
 from shade import logic
 from shade.cells import CELLS
 from shade.characterise import cell as benches
-from shade.characterise import conditions, latch, liberty
+from shade.characterise import conditions, latch, liberty_writer
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
 from shade.characterise.run import RunError, run_all
@@ -80,7 +80,7 @@ def main():
                 bench_of(entry).collect(entry, corner, areas[entry.name], planned, planned_logs))
         fillers = {c.name: areas[c.name] for c in cells if c.filler}
         for corner in corners:
-            text = liberty.library(corner, results[corner.name], fillers, args.netlists)
+            text = liberty_writer.library(corner, results[corner.name], fillers, args.netlists)
             (out / f"{corner.library}.lib").write_text(text)
     except (logic.LogicError, conditions.ConditionsError, DeckError, RunError, MeasureError) as error:
         print(f"characterise: {error}", file=sys.stderr)

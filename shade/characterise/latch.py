@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from shade.characterise import cell as benches
-from shade.characterise import deck, grid, liberty
+from shade.characterise import deck, grid, liberty_writer
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError, crossing, read_printed, read_waveforms
 from shade.characterise.run import Task, run
@@ -396,10 +396,10 @@ def judge(point, seen, reference=None):
 
 def published(value):
     """The value as the Liberty prints it, rounded up so that it still passes."""
-    shown = float(liberty.number(value))
+    shown = float(liberty_writer.number(value))
     if shown >= value:
         return shown
-    return float(liberty.number(shown + 10 ** (math.floor(math.log10(abs(shown))) - 5)))
+    return float(liberty_writer.number(shown + 10 ** (math.floor(math.log10(abs(shown))) - 5)))
 
 
 def short_of(value):

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 COMMENTS = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
+DECLARED = re.compile(r"\bmodule\s+([A-Za-z_]\w*)")
 HEADER   = re.compile(r"\bmodule\s+(?P<name>\w+)\s*\((?P<ports>.*?)\)\s*;", re.S)
 PORT     = re.compile(r"^(?P<direction>input|output)\s+(?:wire\s+|reg\s+)?"
                       r"(?:\[\s*(?P<msb>\d+)\s*:\s*(?P<lsb>\d+)\s*\]\s*)?(?P<name>[A-Za-z_]\w*)$")
@@ -22,6 +23,10 @@ RESULT   = re.compile(r"^gatesim: (?P<compared>\d+) samples compared, (?P<mismat
 SAMPLE_NS        = 0.05
 RESOLUTION       = 65536
 SHOWN_MISMATCHES = 10
+
+# Names that the testbench declares beside the ports
+BENCH_NAMES      = {"clock_in", "seed", "cycle", "compared", "mismatches", "rtl_model", "netlist_model",
+                    "compare", "drive", "gatesim_bench"}
 
 # Cycles of reset before the first sample
 RESET_CYCLES     = 2
@@ -66,11 +71,18 @@ def ports_of(rtl_text, top):
     return found
 
 
-def renamed(rtl_text, top, name):
-    """The RTL with its top module renamed, so that it sits beside the netlist."""
-    text, count = re.subn(rf"\bmodule\s+{top}\b", f"module {name}", rtl_text)
+def renamed(rtl_text, top, suffix="_rtl"):
+    """The RTL with every module it declares renamed, so that it sits beside the netlist."""
+    declared = DECLARED.findall(COMMENTS.sub("", rtl_text))
+    count = declared.count(top)
     if count != 1:
         raise GatesimError(f"the RTL declares module {top} {count} times")
+
+    # A hierarchical netlist keeps the RTL's submodules under their own names
+    text = rtl_text
+    for name in set(declared):
+        text = re.sub(rf"\bmodule\s+{name}\b", f"module {name}{suffix}", text)
+        text = re.sub(rf"^(\s*){name}(\s+(?:#\s*\(|[A-Za-z_]))", rf"\g<1>{name}{suffix}\g<2>", text, flags=re.M)
     return text
 
 
@@ -94,6 +106,9 @@ def bench(top, ports, clock, reset, period_ns, cycles, seed, biases, strobes=())
             raise GatesimError(f"the bias of {name} is {share}, outside 0 to 1")
     if cycles <= RESET_CYCLES or period_ns <= 4 * SAMPLE_NS:
         raise GatesimError(f"the bench needs more than {RESET_CYCLES} cycles and a period over four sample offsets")
+    for port in ports:
+        if port.name in BENCH_NAMES:
+            raise GatesimError(f"port {port.name} of {top} has the name of a testbench signal")
     half = period_ns / 2
 
     lines = ["`timescale 1ns/1ps", "", "module gatesim_bench;", ""]
@@ -108,7 +123,7 @@ def bench(top, ports, clock, reset, period_ns, cycles, seed, biases, strobes=())
     lines += ["", f"    integer seed       = {seed};", "    integer cycle;",
               "    integer compared   = 0;", "    integer mismatches = 0;", ""]
 
-    for model, suffix in (("reference", "rtl"), ("routed", "netlist")):
+    for model, suffix in (("rtl_model", "rtl"), ("netlist_model", "netlist")):
         module = f"{top}_rtl" if suffix == "rtl" else top
         connections = [f".{clock}(clock_in)"]
         connections += [f".{port.name}({port.name})" for port in inputs]
@@ -196,7 +211,7 @@ def simulate(netlist, rtl, models, top, clock, reset, period_ns, cycles, seed, b
     # vvp runs inside the work folder, so every path it is given is absolute
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
-    (work / "reference.v").write_text(renamed(rtl_text, top, f"{top}_rtl"))
+    (work / "reference.v").write_text(renamed(rtl_text, top))
     (work / "bench.v").write_text(bench(top, ports, clock, reset, period_ns, cycles, seed, biases, strobes))
     sources = [work / "bench.v", work / "reference.v", netlist.resolve(), models.resolve()]
     compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(work / "bench.vvp"),
@@ -231,7 +246,7 @@ def bias(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shade.gatesim")
+    parser = argparse.ArgumentParser(prog="python -m shade.block.gatesim")
     parser.add_argument("--netlist", required=True, type=Path)
     parser.add_argument("--rtl", required=True, type=Path)
     parser.add_argument("--models", required=True, type=Path)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# liberty.py : Liberty text read into nested groups
+# liberty_reader.py : Liberty text read into nested groups
 # ----------------------------------------------------------------------------
 
 import math

@@ -10,8 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from shade.critical_path import PathError, read_paths
-from shade.margin import margins
+from shade.block.critical_path import PathError, read_paths
+from shade.block.margin import margins
 
 MAP_MODULE = re.compile(r"\bmodule\s+\$_DFF_P_\b")
 REPLACE    = "\\_TECHMAP_REPLACE_."
@@ -125,7 +125,7 @@ def corner_file(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shade.register")
+    parser = argparse.ArgumentParser(prog="python -m shade.block.register")
     parser.add_argument("--map", required=True, type=Path, help="the platform's DFF_MAP_FILE")
     parser.add_argument("--liberty", required=True, action="append", type=corner_file, help="CORNER=LIBERTY")
     parser.add_argument("--work", default="build/register", type=Path)

@@ -8,12 +8,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from shade import liberty, logic
+from shade import liberty_reader
+from shade import logic
 from shade.characterise import conditions, deck, grid, measure, run
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
 from shade.characterise.run import RunError, Task
-from shade.liberty import LibertyError
+from shade.liberty_reader import LibertyError
 from shade.logic import LogicError
 
 NUMBER  = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
@@ -270,7 +271,7 @@ def compare(path, report, simulated):
 # ---------------------------------------------------------------- command
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shade.critical_path")
+    parser = argparse.ArgumentParser(prog="python -m shade.block.critical_path")
     parser.add_argument("report", type=Path)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--liberty", required=True, type=Path)
@@ -284,7 +285,7 @@ def main(argv=None):
             raise PathError(f"no corner {args.corner}")
         chosen, passed = choose(read_paths(args.report.read_text()))
         path = stages(read_report(chosen.text))
-        library = liberty.read(args.liberty)
+        library = liberty_reader.read(args.liberty)
         simulated = simulate(path, corner, args.netlists, library, args.work)
     except (OSError, PathError, LibertyError, LogicError, DeckError, RunError, MeasureError,
             conditions.ConditionsError) as error:

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_block.py : row cells named by the routed block
+# test_coverage.py : row cells named by the routed block
 # ----------------------------------------------------------------------------
 
 import shutil
@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from shade import block
-from shade.block import BlockError
+from shade.block import coverage
+from shade.block.coverage import BlockError
 
 CASES = Path(__file__).parent / "cases" / "block"
 ROOT  = Path(__file__).parent.parent
@@ -22,7 +22,7 @@ def case(tmp_path):
 
 
 def run(folder):
-    return block.main(["--lef", str(folder / "row.lef"), "--platform", str(folder / "platform.mk"),
+    return coverage.main(["--lef", str(folder / "row.lef"), "--platform", str(folder / "platform.mk"),
                        str(folder / "block.v")])
 
 
@@ -35,35 +35,35 @@ def edit(path, old, new):
 # ---------------------------------------------------------------- readers
 
 def test_row_cells_are_core_macros_only():
-    cells = block.row_cells((CASES / "row.lef").read_text())
+    cells = coverage.row_cells((CASES / "row.lef").read_text())
     assert sorted(cells) == ["test_fill", "test_inv", "test_nand", "test_tie"]
     assert cells["test_fill"] == ["CORE", "SPACER"]
 
 
 def test_instances_skip_comments_and_parameters():
-    modules = block.instantiated((CASES / "block.v").read_text())
+    modules = coverage.instantiated((CASES / "block.v").read_text())
     assert {"test_tie", "test_inv", "test_nand"} <= modules
     assert "test_fill" not in modules
 
 
 def test_lef_without_macro_fails():
     with pytest.raises(BlockError, match="no MACRO"):
-        block.row_cells("VERSION 5.8 ;\nEND LIBRARY\n")
+        coverage.row_cells("VERSION 5.8 ;\nEND LIBRARY\n")
 
 
 def test_macro_without_end_fails():
     with pytest.raises(BlockError, match="no END"):
-        block.row_cells("MACRO a\n  CLASS CORE ;\nMACRO b\n  CLASS CORE ;\nEND b\n")
+        coverage.row_cells("MACRO a\n  CLASS CORE ;\nMACRO b\n  CLASS CORE ;\nEND b\n")
 
 
 def test_macro_without_class_fails():
     with pytest.raises(BlockError, match="no CLASS"):
-        block.row_cells("MACRO a\n  SIZE 1 BY 1 ;\nEND a\n")
+        coverage.row_cells("MACRO a\n  SIZE 1 BY 1 ;\nEND a\n")
 
 
 def test_platform_without_fill_cells_fails():
     with pytest.raises(BlockError, match="FILL_CELLS"):
-        block.fill_cells("export PLACE_SITE = test_site\n")
+        coverage.fill_cells("export PLACE_SITE = test_site\n")
 
 
 # ---------------------------------------------------------------- check
@@ -111,6 +111,6 @@ def test_garbled_lef_fails(case):
 # ---------------------------------------------------------------- the project's block
 
 def test_island_ctrl_names_every_row_cell():
-    assert block.main(["--lef", str(ROOT / "lef" / "shade33.lef"),
+    assert coverage.main(["--lef", str(ROOT / "lef" / "shade33.lef"),
                        "--platform", str(ROOT / "block" / "platform" / "config.mk"),
                        str(ROOT / "block" / "island_ctrl" / "island_ctrl.v")]) == 0

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# liberty.py : Liberty text of one corner from cell results
+# liberty_writer.py : Liberty text of one corner from cell results
 # ----------------------------------------------------------------------------
 
 from shade.characterise import grid

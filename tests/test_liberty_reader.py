@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
-# test_liberty.py : Liberty reader on small and garbled libraries
+# test_liberty_reader.py : Liberty reader on small and garbled libraries
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
 
 import pytest
 
-from shade import liberty
-from shade.liberty import LibertyError, Table
+from shade import liberty_reader
+from shade.liberty_reader import LibertyError, Table
 
 INVERTER = Path(__file__).resolve().parent / "cases" / "inverter.lib"
 AXES     = ("input_net_transition", "total_output_net_capacitance")
@@ -27,7 +27,7 @@ def garble(old, new):
 # ---------------------------------------------------------------- reading
 
 def test_inverter_library():
-    library = liberty.read(INVERTER)
+    library = liberty_reader.read(INVERTER)
 
     assert (library.type, library.name) == ("library", "shade33_reader")
     assert library.attributes == {
@@ -60,7 +60,7 @@ def test_inverter_library():
 
 
 def test_text_and_file_agree():
-    assert liberty.parse(INVERTER.read_text()) == liberty.read(INVERTER)
+    assert liberty_reader.parse(INVERTER.read_text()) == liberty_reader.read(INVERTER)
 
 
 def test_legal_forms():
@@ -74,7 +74,7 @@ def test_legal_forms():
         "  define (strength, cell, float) ;",
         "}",
     ])
-    library = liberty.parse(text)
+    library = liberty_reader.parse(text)
 
     assert library.value("comment") == 'a "quoted" word, over   two lines'
     assert library.subgroup("wire_load").name == "0_1k"
@@ -83,7 +83,7 @@ def test_legal_forms():
 
 
 def test_lookups_refuse_ambiguity():
-    library = liberty.read(INVERTER)
+    library = liberty_reader.read(INVERTER)
     cell = library.subgroup("cell")
 
     with pytest.raises(LibertyError, match="has no pin Z"):
@@ -124,7 +124,7 @@ def test_garbled_library(case):
     line = line_of(text, marker) if marker else text.count("\n") + 1
 
     with pytest.raises(LibertyError, match=rf"line {line}:"):
-        liberty.parse(text)
+        liberty_reader.parse(text)
 
 
 @pytest.mark.parametrize("marker", ["cell (shade33_inv_1)", '"0.0330', "rise and fall", "negative_"])
@@ -134,10 +134,10 @@ def test_truncated_library(marker):
     last = text.count("\n") + 1
 
     with pytest.raises(LibertyError, match=rf"line {last}:"):
-        liberty.parse(text)
+        liberty_reader.parse(text)
 
 
 @pytest.mark.parametrize("text", ["", "/* only a comment */\n", "time_unit : 1ns ;\n", "library (a) { }\nlibrary (b) { }\n"])
 def test_not_one_library(text):
     with pytest.raises(LibertyError, match=r"line \d+:"):
-        liberty.parse(text)
+        liberty_reader.parse(text)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# block.py : check that a block names every row cell
+# coverage.py : check that a block names every row cell
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -83,7 +83,7 @@ def missing(cells, fillers, modules):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shade.block")
+    parser = argparse.ArgumentParser(prog="python -m shade.block.coverage")
     parser.add_argument("--lef", required=True, type=Path)
     parser.add_argument("--platform", required=True, type=Path)
     parser.add_argument("rtl", nargs="+", type=Path)

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from shade.critical_path import NUMBER, PathError, Timed, read_paths
+from shade.block.critical_path import NUMBER, PathError, Timed, read_paths
 
 BORROWING = re.compile(r"^Time Borrowing Information\s*$", re.M)
 BORROW    = re.compile(rf"^(?P<kind>max|actual) time borrow\s+(?P<value>{NUMBER})\s*$", re.M)
@@ -75,7 +75,7 @@ def least_period(text):
 # ---------------------------------------------------------------- command
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m shade.margin")
+    parser = argparse.ArgumentParser(prog="python -m shade.block.margin")
     parser.add_argument("reports", nargs="+", type=Path,
                         help="OpenSTA setup reports with one path for each endpoint")
     parser.add_argument("--period", type=Path, help="the least period search of the slow corner")
