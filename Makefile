@@ -16,13 +16,9 @@ JOBS          ?= $(shell nproc)
 FLOW_HOME     ?= /opt/orfs/flow
 PDK_ROOT      ?= /opt/pdk
 FLOW_PLATFORM := build/platform
-BLOCK         := build/block
-FLOW_WORK     := $(BLOCK)/flow
-FLOW_OUT      := $(FLOW_WORK)/results/shade33/island_ctrl/base
-FLOW_REPORTS  := $(FLOW_WORK)/reports/shade33/island_ctrl/base
-ISLAND        := block/island_ctrl
+BLOCKS        := island_ctrl droop_monitor
 
-.PHONY: all gds lef extract lib verilog views-update lef-update platform block block-timing gatesim register \
+.PHONY: all gds lef extract lib verilog views-update lef-update platform block coverage block-timing gatesim register \
 	test study-tiny check clean
 
 all: lef lib verilog
@@ -78,29 +74,56 @@ platform: lef
 		$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyt > $(FLOW_PLATFORM)/sg13g2.lyt
 	grep -q '$(abspath $(FLOW_PLATFORM))/sg13g2.map' $(FLOW_PLATFORM)/sg13g2.lyt
 
-block: platform lib
+# Each block is built into build/block/NAME with its flow's work folder
+# beside, and island_ctrl must name every row cell. The block-NAME targets
+# come from a pattern rule, so they are left out of .PHONY.
+flow_out     = build/block/$(1)/flow/results/shade33/$(1)/base
+flow_reports = build/block/$(1)/flow/reports/shade33/$(1)/base
+flow_logs    = build/block/$(1)/flow/logs/shade33/$(1)/base
+
+block: $(addprefix block-,$(BLOCKS))
+
+coverage: lef
 	$(PYTHON) -m shade.block.coverage --lef $(LEF) --platform block/platform/config.mk \
 		block/island_ctrl/island_ctrl.v
-	rm -rf $(BLOCK)
-	mkdir -p $(FLOW_WORK)
-	cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-		DESIGN_CONFIG=$(abspath block/island_ctrl/config.mk) \
-		PLATFORM_DIR=$(abspath $(FLOW_PLATFORM)) NUM_CORES=$(JOBS) FLOW_HOME=$(FLOW_HOME)
-	cp $(FLOW_OUT)/6_final.odb $(FLOW_OUT)/6_final.gds $(FLOW_OUT)/6_final.v $(BLOCK)/
 
-# These read the block that make block built last and build nothing.
+block-island_ctrl: coverage
+
+block-%: platform lib
+	rm -rf build/block/$*
+	mkdir -p build/block/$*/flow
+	cd build/block/$*/flow && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(abspath block/$*/config.mk) \
+		PLATFORM_DIR=$(abspath $(FLOW_PLATFORM)) NUM_CORES=$(JOBS) FLOW_HOME=$(FLOW_HOME)
+	cp $(addprefix $(call flow_out,$*)/,6_final.odb 6_final.gds 6_final.v) build/block/$*/
+
+# These read the blocks that make block built last and build nothing.
 block-timing: $(VENV)
-	$(PYTHON) -m shade.block.margin $(FLOW_REPORTS)/setup_paths_slow.rpt $(FLOW_REPORTS)/setup_paths_fast.rpt \
-		--period $(FLOW_REPORTS)/least_period_slow.rpt
-	cat $(FLOW_REPORTS)/clock_tree_slow.rpt
+	set -e; for name in $(BLOCKS); do \
+		reports=$(call flow_reports,$$name); \
+		$(PYTHON) -m shade.block.synthesis $(call flow_logs,$$name)/1_2_yosys.log; \
+		$(PYTHON) -m shade.block.margin $$reports/setup_paths_slow.rpt $$reports/setup_paths_fast.rpt \
+			--period $$reports/least_period_slow.rpt; \
+		$(PYTHON) -m shade.block.hold --latches $$reports/latches.rpt \
+			$$reports/hold_paths_slow.rpt $$reports/hold_paths_fast.rpt; \
+		cat $$reports/clock_tree_slow.rpt; \
+	done
 
 # Random inputs favour a running island, so that the sequencer reaches
-# every state. The period is the SDC's.
+# every state. The period is each block's SDC's.
 gatesim: $(VENV)
-	$(PYTHON) -m shade.block.gatesim --netlist $(BLOCK)/6_final.v --rtl $(ISLAND)/island_ctrl.v --models $(VERILOG) \
+	$(PYTHON) -m shade.block.gatesim --netlist build/block/island_ctrl/6_final.v \
+		--rtl block/island_ctrl/island_ctrl.v --models $(VERILOG) \
 		--top island_ctrl --clock clock --reset reset --strobe strobe \
-		--period-ps $$(tclsh block/platform/clock_period.tcl $(ISLAND)/island_ctrl.sdc) \
-		--cycles 10000 --seed 1 --bias reset=0.02 --bias enable=0.95 --bias fault_n=0.98
+		--period-ps $$(tclsh block/platform/clock_period.tcl block/island_ctrl/island_ctrl.sdc) \
+		--cycles 10000 --seed 1 --bias reset=0.02 --bias enable=0.95 --bias fault_n=0.98 \
+		--work build/gatesim/island_ctrl
+	$(PYTHON) -m shade.block.gatesim --netlist build/block/droop_monitor/6_final.v \
+		--rtl block/droop_monitor/droop_monitor.v --models $(VERILOG) \
+		--top droop_monitor --clock clock --reset reset \
+		--period-ps $$(tclsh block/platform/clock_period.tcl block/droop_monitor/droop_monitor.sdc) \
+		--cycles 10000 --seed 1 --bias reset=0.02 \
+		--work build/gatesim/droop_monitor
 
 register: $(VENV)
 	$(PYTHON) -m shade.block.register --map block/platform/cells_register.v \

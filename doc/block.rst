@@ -1,11 +1,14 @@
 ==========================
-shade33 routed block
+shade33 routed blocks
 ==========================
 
 The routed block island_ctrl shows that the shade33 row cells place, route and pass the kit's checks
 in a real block. Yosys synthesises it and OpenROAD places and routes it through
-OpenROAD-flow-scripts, on a platform of the project's own. ``make block`` builds it into build/block,
-and ``signoff run signoff/shade33.toml`` judges its final database and merged GDS in the routed check.
+OpenROAD-flow-scripts, on a platform of the project's own. ``make block`` builds it into
+build/block/island_ctrl, and ``signoff run signoff/shade33.toml`` judges its final database and merged
+GDS in the routed check. A second block, droop_monitor, keeps its arithmetic in a module of its own and
+goes through the flow's hierarchical synthesis (section 7). ``make block`` builds it into
+build/block/droop_monitor.
 
 
 1. Function
@@ -109,7 +112,8 @@ the RTL uses it.
 ===========
 
 The platform lies in block/platform and holds config.mk, make_tracks.tcl, pdn.tcl, the register map
-cells_register.v, the register check check_registers.tcl and the period reader clock_period.tcl.
+cells_register.v, the register check check_registers.tcl, the period reader clock_period.tcl and the
+timing script timing.tcl, which the flow runs after its final report for every block.
 ``make block`` copies it to build/platform together with the kit's technology LEF, the flow's KLayout
 layer files for IHP (sg13g2.lyt, sg13g2.lyp and sg13g2.map) and the flow's IHP wire resistance and
 capacitance file setRC.tcl. None of the copies is committed. The layer map is written into the copied
@@ -184,6 +188,23 @@ below, until the library has a resettable latch.
 Each register costs two latches and an inverter, 68.75 um2 against 31.05 um2 for one shade33_dlat_1,
 which is 2.21 times its area.
 
+Each register keeps its own clock inverter, and the inverter is kept out of ABC's boxes. In the flow's
+hierarchical synthesis (SWAP_ARITH_OPERATORS and OPENROAD_HIERARCHICAL) the design is mapped by abc9,
+which makes a box of every library cell instance it finds. With the register inverters among them,
+beside the boxes of the swapped adders, ABC failed the assertion Gia_ObjIsAnd(pObj) in its own
+equivalence check (&verify) and returned 134, and Yosys went on with a mapping that no check had
+proved. The platform therefore sets UNSET_ABC9_BOX_CELLS to ``=shade33_inv_1``, so that the inverters
+stay library cells outside the boxes and ABC sees them as inputs and outputs of its network. The
+leading equals sign is needed because Yosys holds a library cell as a whitebox module, which a plain
+name does not select. droop_monitor showed the abort with 23 boxes and maps with 2, the swapped
+adders, once the inverters are out (section 7).
+
+The other way out would leave the clock inverter to ABC as a plain inverter. Yosys's opt_merge then
+keeps one inverter for every master on a clock net, and that inverter, loaded by every GATE pin, closes
+the masters late while the slaves open at the clock edge, so a path from one register to the next
+loses hold (design review, row E1). That way was not taken. The block's hold is checked over every
+latch on the routed block in any case (section 3.3).
+
 
 2.2 Synthesis period
 --------------------
@@ -195,6 +216,21 @@ literal, in a variable as the flow's own designs write it, or as an expression t
 and the least period of all the clocks is taken, in picoseconds. An SDC with no create_clock, a
 create_clock without -period, a period that is not a positive number, or an SDC that Tcl cannot read
 stops the flow at once with an error that names the SDC, so ABC never maps with an empty period.
+
+
+2.3 Synthesis log
+-----------------
+
+Yosys goes on when ABC fails and uses the netlist that ABC last wrote, so a failed mapping shows only
+as a warning in the synthesis log. The platform clears YOSYS_FLAGS, so that the log holds ABC's own
+output, and ``make block-timing`` runs ``python -m shade.block.synthesis`` on each block's log
+(1_2_yosys.log). It splits the log into ABC runs, each starting at Yosys's line that runs ABC, and
+fails on a run that reports a return code or an assertion, a run that does not reach its end mark
+(YOSYS_ABC_DONE of the abc pass, or the elapsed time that abc9 prints last), and a run whose
+equivalence check (&verify) does not end in "Networks are equivalent". A log with no ABC run fails as
+well. It prints the count of runs, of proved equivalence checks and the largest box count of a run.
+tests/test_synthesis.py runs it on excerpts of both blocks' logs, among them the abort that
+droop_monitor gave with the inverters in the boxes.
 
 
 3. Timing
@@ -268,8 +304,9 @@ in ns at the clock pin, where a positive setup is before the rising edge and a p
      - -0.0161
 
 The largest hold is 0.040 ns at ss. island_ctrl.sdc sets a least input delay of 0.10 ns on every data
-input, which covers it. The clock tree adds its insertion delay to the hold that the inputs see at the
-port (section 4.3), and the flow's repair_timing inserts hold buffers for that part. The latch's own
+input, which covers it, and so does droop_monitor.sdc. The clock tree adds its insertion delay to the
+hold that the inputs see at the port (section 4.3), and the flow's repair_timing inserts hold buffers
+for that part. The routed block's hold is checked apart from these figures (section 3.3). The latch's own
 setup in the Liberty is judged by a 10% pushout of Q's arrival and its hold by a 10% glitch on Q,
 doc/characterisation.rst, section 3.3, so the register's figures carry the same criteria.
 
@@ -283,7 +320,7 @@ start at the latch's Q. The master latch of every register is open while the clo
 register path that takes more than half a period borrows, and the flow's worst slack reads zero while
 any latch borrows.
 
-The margin of the block is therefore taken with the borrow that is still allowed. corners.tcl writes
+The margin of the block is therefore taken with the borrow that is still allowed. timing.tcl writes
 the worst setup path of every endpoint at each corner, with OpenSTA's time borrowing information, and
 ``python -m shade.block.margin`` gives each endpoint's margin. At an output port the margin is the slack.
 At a latch it is the slack plus the maximum borrow less the borrow taken, which is how much later the
@@ -292,10 +329,27 @@ borrow already taken is part of the slack of the paths that start at the latch, 
 over all endpoints bounds the extra delay that any path may take. ``make block-timing`` prints it
 at both corners and fails when it is negative.
 
-corners.tcl also finds the least period at the slow corner. It reads the SDC again with each trial
+timing.tcl also finds the least period at the slow corner. It reads the SDC again with each trial
 period, so the port delays and the strobe waveform scale as they are written, and a period meets setup
 when no endpoint has a negative slack, which a latch shows only once it would borrow more than it may.
 The bracket runs from a quarter to twice the stated period and is halved twelve times.
+
+
+
+3.3 Hold of every latch
+-----------------------
+
+The register's hold at its clock pin assumes an inverter that drives one GATE pin. The routed block's
+hold is taken from OpenSTA on the routed database instead, with the clock propagated through the tree
+and through each register's inverter. timing.tcl writes the worst hold path of every endpoint at the
+slow and the fast corner (hold_paths_slow.rpt and hold_paths_fast.rpt) and lists every latch of the
+block, found by OpenSTA as a level-sensitive register, in latches.rpt. The masters and slaves of the
+registers are among them, so the path from a master's Q to its slave's D is checked as well.
+
+``python -m shade.block.hold``, run by ``make block-timing`` on each block, fails when a path has a
+negative slack, when a latch of the list is the endpoint of no hold path in a corner's report, when a
+report holds a setup path or two paths to one endpoint, and when the list or a report cannot be read.
+It prints each corner's endpoint count, the latches found and the worst hold slack.
 
 
 4. Results
@@ -342,7 +396,7 @@ timing, antennas or density.
 4.1 Slack
 ---------
 
-The worst slack at each corner comes from corners.tcl, which prints setup and hold slack of each path
+The worst slack at each corner comes from timing.tcl, which prints setup and hold slack of each path
 group at both corners into the flow's final report log, because the flow's own report gives setup at
 the slow corner and hold at the fast corner only. The slacks are given in the table below.
 
@@ -404,7 +458,7 @@ least period at the slow corner is 4.0186 ns, bracketed from 4.0164 ns, against 
 
 Clock tree synthesis builds two levels of shade33_buf_1 on clock, the only clock buffer until wider
 slices exist, and one level on strobe. The insertion delay and skew at the slow corner are given in
-the table below, from report_clock_latency and report_clock_skew in corners.tcl. The masters' GATE
+the table below, from report_clock_latency and report_clock_skew in timing.tcl. The masters' GATE
 pins lie one register inverter further from the root than the slaves' GATE pins.
 
 .. list-table::
@@ -438,8 +492,10 @@ the flow's hold buffers cover (section 3.1).
 
 ``make gatesim`` runs ``python -m shade.block.gatesim``, which simulates the routed netlist that the flow
 writes without its fill cells (6_final.v) against the RTL in Icarus Verilog, with the library's
-Verilog models and their specify delays (``-gspecify``). The RTL's module is renamed so that both
-models sit side by side in one testbench, and the cells that the RTL names take the same models.
+Verilog models and their specify delays (``-gspecify``). Every module that the RTL declares is
+renamed, together with its instances in the RTL, so that both models sit side by side in one
+testbench beside the submodules of a hierarchical netlist, and the cells that the RTL names take the
+same models. A port that bears the name of one of the testbench's own signals stops the run.
 
 The testbench runs a fixed count of 10,000 cycles of the SDC's 5.0 ns period from a fixed seed of 1.
 The inputs change together on the falling clock edge, half a period from the registers' capture
@@ -464,7 +520,7 @@ netlist, a missing simulator and a netlist without the top module must also fail
 
 The slack figures come from OpenSTA on the Liberty tables, which sign-off's arcs check compares with
 ngspice cell by cell but not along a routed path. ``python -m shade.block.critical_path`` therefore simulates
-a routed path of the slow corner again. corners.tcl writes the worst setup path of each path group at
+a routed path of the slow corner again. timing.tcl writes the worst setup path of each path group at
 the slow corner into the flow's reports folder as worst_paths_slow.rpt, and after them the worst path
 from an input port to an output port. The module chains only gates whose output follows an input, so
 it takes the path of least slack that runs from an input port to an output port and prints each worse

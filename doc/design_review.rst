@@ -385,3 +385,35 @@ Finding P5, the physical fault model, belongs to the full study, for which study
        transient op finished. A run without its measurements still fails (doc/study.rst, section 2).
      - tests/test_study.py, test_bridge_between_nets_held_by_off_devices_is_tested on
        bridge:stack_p_a:vote_n of tests/cases/study/tmr_standin.cdl, and the log cases beside it.
+
+
+6. Review of the register map repair
+====================================
+
+shade33 design review of the plan, section 10, followed a held-out design on which ABC aborted under
+hierarchical synthesis. Its finding on the register map is answered by the repair and listed in the
+table below. Findings E3 and E5 belong to the datasheets and E2 and E4 to the mismatch repeat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A clock inverter left to ABC is shared by every master of a clock net
+     - One inverter driving 35 GATE pins closes the masters 0.62 to 1.23 ns after the clock rises at
+       tt while the slaves open at the edge, so a path from one register to the next loses hold, and
+       the gate-level simulation's fixed specify delays cannot see it.
+     - high
+     - Each register keeps its own inverter, out of ABC's boxes (UNSET_ABC9_BOX_CELLS), so ABC
+       neither merges it nor aborts on it. The hold of every latch, masters and slaves included, is
+       taken from OpenSTA on the routed block at both corners, and ``make block-timing`` fails on a
+       negative hold slack or on a latch without a hold path (doc/block.rst, sections 2.1 and 3.3).
+     - droop_monitor through the flow in CI with hierarchical synthesis, checked by
+       ``python -m shade.block.synthesis`` and ``python -m shade.block.hold`` (doc/block.rst,
+       section 7); tests/test_synthesis.py, test_copied_abort_fails; tests/test_hold.py.

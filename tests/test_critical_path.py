@@ -15,7 +15,7 @@ from shade.block.critical_path import PathError
 ROOT     = Path(__file__).parent.parent
 CASE     = Path(__file__).parent / "cases" / "critical_path" / "worst_path_slow.rpt"
 PATHS    = Path(__file__).parent / "cases" / "block" / "worst_paths_slow.rpt"
-LIVE     = ROOT / "build" / "block" / "flow" / "reports" / "shade33" / "island_ctrl" / "base" / "worst_paths_slow.rpt"
+LIVE     = ROOT / "build" / "block" / "island_ctrl" / "flow" / "reports" / "shade33" / "island_ctrl" / "base" / "worst_paths_slow.rpt"
 SLOW_LIB = ROOT / "build" / "lib" / "shade33_ss_3p00V_125C.lib"
 NETLISTS = ROOT / "build" / "extracted"
 

@@ -23,5 +23,4 @@ export CORE_AREA = 10.08 9.24 80.16 78.54
 export PLACE_DENSITY = 0.65
 export OR_SEED       = 1
 
-export POST_SYNTH_TCL        = $(BLOCK_DIR)keep.tcl
-export POST_FINAL_REPORT_TCL = $(BLOCK_DIR)corners.tcl
+export POST_SYNTH_TCL = $(BLOCK_DIR)keep.tcl

@@ -42,6 +42,16 @@ export ABC_LOAD_IN_FF      = 5.0
 export DFF_MAP_FILE           = $(PLATFORM_DIR)/cells_register.v
 export SYNTH_CANONICALIZE_TCL = $(PLATFORM_DIR)/check_registers.tcl
 
+# Each register keeps its own clock inverter, out of ABC's boxes. As a box
+# beside the boxes of swapped operators it made ABC abort its equivalence
+# check with return code 134. The leading = lets the flow's setattr select
+# a library cell, which Yosys holds as a whitebox module.
+export UNSET_ABC9_BOX_CELLS   = =shade33_inv_1
+
+# The whole synthesis log, ABC's output included, so that the project's
+# check can find each equivalence check and its result
+export YOSYS_FLAGS            =
+
 # ---------------------------------------------------------------- synthesis period
 
 # ABC maps to the least clock period of the design's SDC. A period that is
@@ -78,6 +88,11 @@ export MAX_ROUTING_LAYER  = Metal5
 export RCX_RULES = $(IHP_FLOW)/IHP_rcx_patterns.rules
 
 # ---------------------------------------------------------------- final
+
+# The flow erases SDC_FILE after synthesis, so the period search of
+# timing.tcl reads the design's SDC under a name of the platform's own.
+export BLOCK_SDC             = $(SDC_FILE)
+export POST_FINAL_REPORT_TCL = $(PLATFORM_DIR)/timing.tcl
 
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
 export PWR_NETS_VOLTAGES = VDD 3.3

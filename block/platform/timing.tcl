@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# corners.tcl : slack, borrow, clock tree and least period of island_ctrl
+# timing.tcl : slack, borrow, hold, clock tree and least period
 # ----------------------------------------------------------------------------
 
 # The flow's own report gives setup at the slow corner and hold at the fast
 # one only, so both checks are printed at every corner here.
 foreach corner $::env(CORNERS) {
   foreach {check delay} {setup max hold min} {
-    puts "island_ctrl $check slack at corner $corner"
+    puts "$::env(DESIGN_NAME) $check slack at corner $corner"
     report_checks -path_delay $delay -scenes $corner -format slack_only -digits 3
   }
 }
@@ -20,6 +20,22 @@ foreach corner $::env(CORNERS) {
   report_checks -path_delay max -scenes $corner -group_path_count 100000 -endpoint_path_count 1 \
     -format full -digits 4 > $::env(REPORTS_DIR)/setup_paths_$corner.rpt
 }
+
+# ---------------------------------------------------------------- hold
+
+# Every latch's data pin is listed, so that python -m shade.block.hold can
+# find each one among the hold endpoints of both corners, the masters and
+# slaves of the registers included.
+foreach corner $::env(CORNERS) {
+  report_checks -path_delay min -scenes $corner -group_path_count 100000 -endpoint_path_count 1 \
+    -format full -digits 4 > $::env(REPORTS_DIR)/hold_paths_$corner.rpt
+}
+
+set latches [open $::env(REPORTS_DIR)/latches.rpt w]
+foreach latch [all_registers -level_sensitive -cells] {
+  puts $latches "latch [get_full_name $latch]"
+}
+close $latches
 
 # ---------------------------------------------------------------- clock tree
 
@@ -48,16 +64,19 @@ report_checks -path_delay max -scenes slow -from [all_inputs -no_clocks] -to [al
 # shows only once it would borrow more than it may. The bracket is halved a
 # fixed number of times and must start with its low end failing and its high
 # end passing.
-set ::island_sdc [file join [file dirname [file normalize [info script]]] island_ctrl.sdc]
-
 proc meets_setup { period } {
   set ::clock_period $period
-  read_sdc $::island_sdc
+  read_sdc $::env(BLOCK_SDC)
   set_propagated_clock [all_clocks]
   return [expr { [worst_slack -max -scene slow] >= 0 }]
 }
 
-set stated [lindex [get_property [get_clocks island_clock] period] 0]
+# Every clock of the SDC scales with clock_period, so they share one period
+set periods [lsort -unique -real [lmap clock [all_clocks] { get_property $clock period }]]
+if { [llength $periods] != 1 } {
+  error "$::env(DESIGN_NAME): the clocks have the periods $periods, not one period"
+}
+set stated [lindex $periods 0]
 set low    [expr { $stated / 4.0 }]
 set high   [expr { $stated * 2.0 }]
 set steps  12
@@ -81,5 +100,5 @@ if { [meets_setup $low] || ![meets_setup $high] } {
 close $report
 
 unset ::clock_period
-read_sdc $::island_sdc
+read_sdc $::env(BLOCK_SDC)
 set_propagated_clock [all_clocks]

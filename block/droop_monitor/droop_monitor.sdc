@@ -1,0 +1,30 @@
+# ----------------------------------------------------------------------------
+# droop_monitor.sdc : timing constraints of droop_monitor
+# ----------------------------------------------------------------------------
+
+current_design droop_monitor
+
+# The period is stated at the slow corner, 3.00 V and 125 C. The period
+# search of timing.tcl sets clock_period before it reads this file again.
+if { ![info exists clock_period] } {
+  set clock_period 10.0
+}
+set io_share 0.2
+
+# A register's master latch closes one inverter delay after the clock
+# rises, so an input must hold past that edge. doc/block.rst gives the
+# register's largest hold at its clock pin.
+set register_hold 0.10
+
+create_clock -name droop_clock -period $clock_period [get_ports clock]
+
+# ---------------------------------------------------------------- ports
+
+set data_inputs [all_inputs -no_clocks]
+
+set_input_delay -max [expr {$clock_period * $io_share}] -clock droop_clock $data_inputs
+set_input_delay -min $register_hold -clock droop_clock $data_inputs
+set_output_delay [expr {$clock_period * $io_share}] -clock droop_clock [all_outputs]
+
+set_driving_cell -lib_cell shade33_buf_1 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
