@@ -15,7 +15,7 @@ from shade.characterise import cell as benches
 from shade.characterise import conditions, latch, liberty_writer
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
-from shade.characterise.run import RunError, run_all
+from shade.characterise.run import Progress, RunError, run_all
 
 
 def bench_of(entry):
@@ -68,7 +68,9 @@ def main():
                     raise conditions.ConditionsError(f"{netlist} is missing: run signoff extract")
                 plans.append((corner, entry, plan_of(entry, corner, netlist, args)))
         tasks = [task for _, _, planned in plans for task in planned]
-        logs = iter(run_all(tasks, args.jobs))
+        progress = Progress([f"{corner.name} {entry.name}" for corner, entry, planned in plans for _ in planned],
+                            started=started)
+        logs = iter(run_all(tasks, args.jobs, progress))
 
         # results and one Liberty file a corner
         out = Path(args.out)

@@ -11,7 +11,7 @@ from pathlib import Path
 from shade.characterise import conditions
 from shade.characterise.deck import DeckError
 from shade.characterise.measure import MeasureError
-from shade.characterise.run import RunError, ngspice
+from shade.characterise.run import Progress, RunError, ngspice
 from shade.study import bench, options, production, runner, strength, strike, vulnerability
 from shade.study.defects import defect_set
 from shade.study.figures import FigureError
@@ -71,8 +71,9 @@ def critical(args, corner, out):
                            strike.history(args.stored), [args.net], [], 0.0)
     program = ngspice()
     settled = task.settle(program)
+    progress = Progress.counted(f"{args.net} search", args.steps + 1, lines=args.steps + 1)
     low, high = strike.critical_charge(task, program, strike.Fault(args.net, args.polarity), 0.0,
-                                       args.high * 1e-15, args.steps, settled)
+                                       args.high * 1e-15, args.steps, settled, progress)
     print(f"study: {netlist.name} at {corner.name}, {args.polarity} strike on {args.net} with {args.stored} "
           f"stored: held at {low * 1e15:.4f} fC, upset at {high * 1e15:.4f} fC after {args.steps} steps")
     if args.switching:

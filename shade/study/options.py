@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from shade.characterise.run import run_all
+from shade.characterise.run import Progress, run_all
 from shade.study import runner, strike
 from shade.study.strength import upsetting
 from shade.study.vulnerability import STORED, timed
@@ -163,7 +163,8 @@ def compare(netlist, cells, corner, work, jobs, nets, charge, offsets, storage=(
                                              repeat=None)
              for number, (name, defect, text) in enumerate(cells) for stored in STORED}
     keys = list(bases)
-    settled = dict(zip(keys, run_all([SettleRun(bases[key]) for key in keys], jobs)))
+    settled = dict(zip(keys, run_all([SettleRun(bases[key]) for key in keys], jobs,
+                                     Progress.counted("settle", len(keys)))))
 
     results = []
     for method in sets:
@@ -174,7 +175,7 @@ def compare(netlist, cells, corner, work, jobs, nets, charge, offsets, storage=(
                 task = replace(bases[(name, stored)], folder=folder, method=method, lead_ns=start)
                 runs.append(StrikeRun(task, settled[(name, stored)]))
                 labels.append((offset, name, stored))
-        outcomes, cpu = timed(runs, jobs)
+        outcomes, cpu = timed(runs, jobs, f"{method.name} strikes")
         results.append(collect(method, labels, outcomes, cpu))
 
     # storage searches on the defect-free cell
@@ -190,7 +191,8 @@ def compare(netlist, cells, corner, work, jobs, nets, charge, offsets, storage=(
                 task = replace(bases[(cells[0][0], stored)], folder=folder, method=method, faults=[fault])
                 searches.append(Search(task, voltages, fault, high, steps))
                 labels.append((method.name, net, stored))
-    for (name, net, stored), found in zip(labels, run_all(searches, jobs)):
+    searched = run_all(searches, jobs, Progress.counted("storage searches", len(searches)))
+    for (name, net, stored), found in zip(labels, searched):
         result = next(result for result in results if result.method.name == name)
         result.critical[(net, stored)] = None if isinstance(found, strike.Stalled) else found
 

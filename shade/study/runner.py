@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from shade.characterise.run import Task, run_all
+from shade.characterise.run import Progress, Task, run_all
 from shade.study import production
 from shade.study.defects import defect_set, inject
 from shade.study.figures import defect_coverage
@@ -90,8 +90,9 @@ def production_test(netlist_path, corner, work, jobs, schematic_path=None, only=
     sequence = production.Sequence(hold_shift_ns=hold_shift_ns)
     tasks = tasks_of(netlist, defects, corner, work, sequence)
 
+    stage = "shifted production test" if hold_shift_ns else "production test"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    verdicts = run_all(tasks, jobs)
+    verdicts = run_all(tasks, jobs, Progress.counted(stage, len(tasks)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from shade.characterise.run import run_all
+from shade.characterise.run import Progress, run_all
 from shade.study import runner, strike
 from shade.study.vulnerability import STORED
 from shade.study.defects import inject, retarget, with_resistors
@@ -129,7 +129,7 @@ def measure(netlist, corner, work, jobs, nets, high=HIGH_FC * 1e-15, steps=STEPS
     """Every storage net in both stored values; each search runs as one task."""
     tasks = [StoreTask(Path(work).resolve() / f"{net}_stored{stored}", netlist, corner, net, stored, high, steps)
              for net in nets for stored in STORED]
-    return run_all(tasks, jobs)
+    return run_all(tasks, jobs, Progress.counted("storage searches", len(tasks)))
 
 
 # ---------------------------------------------------------------- report

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from shade.characterise import deck
 from shade.characterise.measure import MeasureError, read_waveforms
-from shade.characterise.run import RunError, Task, run
+from shade.characterise.run import RunError, Task, ngspice_seconds, run
 from shade.study import production
 from shade.study.defects import OPEN_NET
 
@@ -572,13 +572,21 @@ class LiteralTask:
         return found[0]
 
 
-def critical_charge(task, program, fault, low, high, steps, settled=None):
-    """The bracket of a fault's critical charge on one settled state, by bisection."""
+def critical_charge(task, program, fault, low, high, steps, settled=None, progress=None):
+    """The bracket of a fault's critical charge on one settled state, by bisection.
+
+    A progress given hears of each strike, steps + 1 of them, or steps + 2 when
+    the lower bound is above zero and needs a run of its own.
+    """
     settled = task.settle(program) if settled is None else settled
     count = iter(range(steps + 2))
 
     def upsets_at(charge):
-        outcome = task.strike(program, settled, [fault], charge, name=f"search{next(count):02d}")
+        number = next(count)
+        before = ngspice_seconds()
+        outcome = task.strike(program, settled, [fault], charge, name=f"search{number:02d}")
+        if progress is not None:
+            progress.finished(number, ngspice_seconds() - before)
         if outcome.stalled:
             raise Stalled(f"{task.folder}: the strike of {charge * 1e15:g} fC stalled")
         if outcome.lost:
