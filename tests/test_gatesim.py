@@ -40,9 +40,9 @@ def make_bench(**changes):
     return gatesim.bench(**given)
 
 
-def run(tmp_path, netlist=CASES / "toggle_netlist.v", cycles=300):
+def run(tmp_path, netlist=CASES / "toggle_netlist.v", cycles=300, period_ps=5000):
     return gatesim.main(["--netlist", str(netlist), "--rtl", str(RTL), "--models", str(MODELS),
-                         "--top", "toggle", "--clock", "clock", "--reset", "reset", "--period-ps", "5000",
+                         "--top", "toggle", "--clock", "clock", "--reset", "reset", "--period-ps", str(period_ps),
                          "--cycles", str(cycles), "--seed", "1", "--work", str(tmp_path / "work")])
 
 
@@ -163,6 +163,39 @@ def test_every_cycle_after_reset_compared_twice(tmp_path, cycles):
     compared, mismatches, _ = gatesim.simulate(netlist, RTL, MODELS, "toggle", "clock", "reset", 5.0, cycles, 1,
                                                {}, [], tmp_path / "work")
     assert (compared, mismatches) == (2 * (cycles - 2), 0)
+
+
+CLOCK_WATCH = """`timescale 1ns/1ps
+module clock_watch;
+    always @(gatesim_bench.clock_in) $display("clock %b at %0.3f", gatesim_bench.clock_in, $realtime);
+endmodule
+"""
+
+
+def test_bench_clock_has_the_given_period_and_half_of_it_high(tmp_path):
+    assert run(tmp_path, cycles=6, period_ps=3700) == 0
+
+    # the written bench again, with a module that prints each clock edge
+    work = tmp_path / "work"
+    (tmp_path / "clock_watch.v").write_text(CLOCK_WATCH)
+    sources = [work / "bench.v", work / "reference.v", CASES / "toggle_netlist.v", MODELS, tmp_path / "clock_watch.v"]
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "watch.vvp"), *map(str, sources)],
+                   check=True, capture_output=True)
+    ran = subprocess.run(["vvp", "-n", str(tmp_path / "watch.vvp")], check=True, capture_output=True, text=True)
+    edges = [(line.split()[1], float(line.split()[3])) for line in ran.stdout.splitlines()
+             if line.startswith("clock ")]
+    rises = [time for level, time in edges if level == "1"]
+    falls = [time for level, time in edges if level == "0" and time > rises[0]]
+    assert len(rises) == 6 and len(falls) == 6
+    assert [later - earlier for earlier, later in zip(rises, rises[1:])] == pytest.approx([3.7] * 5, abs=1e-6)
+    assert [fall - rise for rise, fall in zip(rises, falls)] == pytest.approx([1.85] * 6, abs=1e-6)
+
+
+def test_second_run_into_one_work_folder(tmp_path, capsys):
+    assert run(tmp_path, cycles=20) == 0
+    assert run(tmp_path, cycles=30) == 0
+    assert "30 cycles of 5000 ps, seed 1, 56 samples compared, 0 mismatches" in capsys.readouterr().out
+    assert "gatesim: 56 samples compared, 0 mismatches" in (tmp_path / "work" / "gatesim.out").read_text()
 
 
 def test_ignored_reset_is_caught(tmp_path, capsys):

@@ -105,6 +105,21 @@ def test_reference_of_setup_moves_data_with_gate_open_and_of_pulse_never_closes(
     assert (pulse.old, pulse.expected) == (True, False)
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("data_slew, gate_slew", [(0.1, 2.5), (2.5, 0.1)])
+def test_search_bounds_keep_the_two_ramps_a_margin_apart(kind, data_slew, gate_slew):
+    point = latch.Point(kind, True, data_slew, gate_slew, (0, 0))
+    lower, upper = point.bounds()
+    for value in (lower, upper):
+        bench = latch.constraint_bench(point, value, VDD)
+        data, gate = (bench.data[-2][0], bench.data[-1][0]), (bench.gate[-2][0], bench.gate[-1][0])
+        first, second = sorted([data, gate])
+        assert second[0] - first[1] == pytest.approx(latch.MARGIN_NS)
+
+        # the upper bound moves D clear of the closing GATE, before it for setup and after it for hold
+        assert (data < gate) == ((value == upper) == (kind == "setup"))
+
+
 def test_points_share_a_reference_only_where_the_run_is_the_same():
     setup = [latch.Point("setup", True, 0.1, gate, (0, column)) for column, gate in enumerate((0.1, 0.5, 2.5))]
     assert len({point.reference for point in setup}) == 1

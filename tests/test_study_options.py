@@ -120,6 +120,25 @@ def test_searches_of_different_faults_fail():
         options.critical_differences(result("a", {}, critical={("store", 0): (1e-15, 2e-15)}), result("b", {}), STEP)
 
 
+# ---------------------------------------------------------------- report
+
+def test_report_gives_each_sets_search_brackets(tmp_path):
+    before = result("fast_before", {POSITIVE: (True, True)},
+                    critical={("store", 0): (10e-15, 11e-15), ("store", 1): None})
+    after = result("fast", {POSITIVE: (True, True)},
+                   critical={("store", 0): (10.5e-15, 11.5e-15), ("store", 1): (9e-15, 10e-15)})
+    report = options.Comparison(["none"], [strike.LEAD_NS], [before, after], [], [], STEP)
+    path = tmp_path / "options.toml"
+    options.write_report(path, report, "python -m shade.study options", TINY, CHARGE)
+    written = tomllib.loads(path.read_text())
+    searches = [{key: value for key, value in entry.items() if key.startswith("critical_")}
+                for entry in written["set"]]
+    assert searches == [
+        {"critical_store_stored0": "10.0000 to 11.0000 fC", "critical_store_stored1": "stalled"},
+        {"critical_store_stored0": "10.5000 to 11.5000 fC", "critical_store_stored1": "9.0000 to 10.0000 fC"},
+    ]
+
+
 # ---------------------------------------------------------------- ngspice
 
 @pytest.mark.parametrize("offsets", [0, -1])

@@ -13,7 +13,8 @@ import pytest
 
 from shade.characterise import deck
 from shade.characterise.run import RunError
-from shade.study import strength, strike, vulnerability
+from shade.study import runner, strength, strike, vulnerability
+from shade.study.__main__ import lef_area
 from shade.study.defects import inject
 from shade.study.netlist import read
 from shade.study.strike import Fault, Judged, StateOutcome, Strike, StrikeError
@@ -21,6 +22,7 @@ from shade.study.strike import Fault, Judged, StateOutcome, Strike, StrikeError
 TESTS    = Path(__file__).resolve().parent
 ROOT     = TESTS.parent
 TINY     = TESTS / "cases" / "study" / "tiny_latch.cdl"
+CELLS    = TESTS / "cases" / "study" / "tiny_cells.lef"
 CORNER   = deck.Corner("tt", "tt", 3.3, 25, "shade33_tt_3p30V_25C")
 VDD      = 3.3
 CHARGE   = 23.125e-15
@@ -80,6 +82,30 @@ def test_critical_command_prints_the_bracket_and_exits_zero(tmp_path):
     held, upset = (float(text) for text in found.groups())
     assert upset - held == pytest.approx(40 / 2 ** 3, abs=1e-4)
     assert "slow ramp" not in finished.stdout
+
+
+def test_critical_command_with_switching_prints_the_ramp_charge_and_threshold(tmp_path):
+    finished = study("critical", TINY, "--net", "store", "--polarity", "positive", "--stored", 1,
+                     "--high", 40, "--steps", 3, "--switching", "--out", tmp_path)
+    assert finished.returncode == 0, finished.stderr
+    upset = float(re.search(r"upset at (\S+) fC", finished.stdout).group(1))
+    found = re.search(r"a slow ramp moves store to (\S+) V, where Q switches, with (\S+) fC, "
+                      r"and the upsetting charge is (\S+) times that", finished.stdout)
+    assert found, finished.stdout
+    threshold, charge, ratio = (float(text) for text in found.groups())
+    assert 0.3 * VDD < threshold < 0.7 * VDD
+    assert charge > 0
+    assert ratio == pytest.approx(upset / charge, abs=1e-3)
+
+
+@pytest.mark.parametrize("dropped", ["--net", "--polarity", "--stored"])
+def test_critical_command_without_a_search_option_stops_before_any_run(tmp_path, dropped):
+    given = {"--net": "store", "--polarity": "positive", "--stored": 1}
+    options = [item for name, value in given.items() if name != dropped for item in (name, value)]
+    finished = study("critical", TINY, *options, "--high", 40, "--steps", 1, "--out", tmp_path)
+    assert finished.returncode == 1
+    assert finished.stderr.strip() == "study: the search needs --net, --polarity and --stored"
+    assert not (tmp_path / "critical").exists()
 
 
 def test_critical_command_whose_upper_charge_holds_exits_one(tmp_path):
@@ -144,6 +170,35 @@ def test_option_that_the_action_does_not_read_is_refused(tmp_path, arguments, op
     finished = study(*arguments)
     assert finished.returncode == 1
     assert finished.stderr.strip() == f"study: {arguments[0]} does not use {option}"
+
+
+def test_strength_command_writes_both_stored_values_and_the_strike_charge(tmp_path):
+    # Four steps from 40 fC are the fewest that bring the tiny store's undriven
+    # bracket within the 10% scale check.
+    finished = study("strength", TINY, "--storage", "store", "--high", 40, "--steps", 4, "--jobs", 2,
+                     "--out", tmp_path)
+    assert finished.returncode == 0, finished.stderr
+    path = tmp_path / "strength.toml"
+    report = tomllib.loads(path.read_text())
+    assert [(store["net"], store["stored"], store["polarity"]) for store in report["store"]] == [
+        ("store", 0, "negative"), ("store", 1, "positive")]
+    for store in report["store"]:
+        assert store["critical_fc"] - store["held_fc"] == pytest.approx(40 / 2 ** 4, abs=1e-4)
+    largest = max(store["critical_fc"] for store in report["store"])
+    assert report["q_strike_fc"] == pytest.approx(2 * largest, rel=1e-4)
+    assert (report["search_high_fc"], report["search_steps"]) == (40, 4)
+    assert strength.strike_charge_of(path) == pytest.approx(2 * largest * 1e-15, rel=1e-4)
+    assert f"study: Q_strike {report['q_strike_fc']:.4f} fC, written to {path}" in finished.stdout
+
+
+# ---------------------------------------------------------------- cell area
+
+def test_area_is_read_from_the_named_macro_of_the_lef():
+    assert lef_area("tiny_latch", CELLS) == pytest.approx(6.72 * 4.62, rel=1e-12)
+    assert lef_area("tiny_inverter", CELLS) == pytest.approx(1.44 * 4.62, rel=1e-12)
+    for cell in ("tiny_buffer", "tiny_flop"):
+        with pytest.raises(runner.StudyError, match=f"gives no size for {cell}; give --area"):
+            lef_area(cell, CELLS)
 
 
 # ---------------------------------------------------------------- fake ngspice
@@ -262,7 +317,7 @@ def hand_verdicts(differing, wrong):
 
     A task's method is read from its folder, WORK/METHOD/CELL/STORED.
     """
-    def timed(tasks, jobs):
+    def timed(tasks, jobs, stage="strikes"):
         verdicts = []
         for task in tasks:
             if isinstance(task, strike.LiteralTask):

@@ -346,6 +346,18 @@ def test_gather_without_a_stored_value_fails():
         vulnerability.gather([("none", None, "")], [((0, 0), None)], [held(0)], ["store"], VDD)
 
 
+# ---------------------------------------------------------------- strike deck
+
+@pytest.mark.parametrize("method, printed", [
+    (strike.FAST,   "tran 5.0n 101.0n 0 50.0n"),
+    (strike.REPEAT, "tran 0.1n 101.0n 0 1.0n"),
+], ids=["fast", "repeat"])
+def test_strike_deck_prints_at_a_tenth_of_the_largest_step(method, printed):
+    text = strike.fast_deck(read(TINY), Path("latch.spice"), CORNER, 1, ["store"], [POSITIVE], CHARGE,
+                            {"Q": VDD, "store": 0.0}, strike.FAST_WINDOW_NS, method)
+    assert [line for line in text.splitlines() if line.startswith("tran ")] == [printed, printed]
+
+
 # ---------------------------------------------------------------- search
 
 THRESHOLD = 7.3
