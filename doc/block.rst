@@ -648,3 +648,73 @@ cells, whose slack is 0.5897 ns, as printed by the module.
 The reported delay of a stage includes the wire delay of its input net, at most 1.4 ps on this path.
 The ngspice chain is 0.4% slower over the whole path, so the path's setup slack of 0.590 ns at the slow
 corner would be 0.581 ns by this simulation. The latch paths are not simulated again.
+
+
+7. Hierarchical block droop_monitor
+===================================
+
+droop_monitor compares a sampled supply level with a reference and keeps its subtractor and comparator
+in a module of their own, droop_datapath. It goes through the flow with the flow's hierarchical
+options, so that every build shows that the register map suits that mode of synthesis. Its ports are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clock
+     - input
+     - Clock of every register, which changes on its rising edge.
+   * - reset
+     - input
+     - Synchronous reset, high to clear low_count on the next rising edge.
+   * - sample[15:0], reference[15:0]
+     - input
+     - Sampled level and its reference.
+   * - allowance[15:0]
+     - input
+     - Largest droop, as a signed number, that does not assert low.
+   * - droop[15:0]
+     - output
+     - reference less sample, registered.
+   * - low
+     - output
+     - High in the cycle after the droop, read as a signed number, exceeds allowance.
+   * - low_count[3:0]
+     - output
+     - Rising edges of clock with the droop over its allowance since reset, held at fifteen.
+
+The settings of block/droop_monitor/config.mk that differ from island_ctrl are given in the table
+below. The RTL names no library cell, so the coverage check of section 1 does not apply to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Setting
+     - Value
+   * - Synthesis
+     - SWAP_ARITH_OPERATORS = 1 and OPENROAD_HIERARCHICAL = 1. Yosys flattens the RTL and swaps the
+       subtractor and the comparator for the flow's own adder modules, which ABC maps as boxes and
+       the routed netlist keeps as modules.
+   * - Floorplan
+     - Die 144.96 x 143.22 um, core 124.80 x 124.74 um from (10.08, 9.24) um, on a whole slice pitch
+       in x and a whole row in y.
+   * - Clock
+     - droop_clock on the port clock, 10.0 ns at the slow corner, with the same port delays, least
+       input delay, driving cell and load as island_clock.
+
+The synthesis options of the flow were also tried one at a time on droop_monitor with the platform's
+settings. Flat synthesis, SYNTH_HIERARCHICAL = 1 alone, OPENROAD_HIERARCHICAL = 1 alone, and
+SYNTH_HIERARCHICAL = 1 with both options above gave 2, 4, 2 and 10 ABC runs, all clean, and 21
+register inverters each. With UNSET_ABC9_BOX_CELLS set empty on the flow's command line, the run that
+maps droop_monitor's top module held 23 boxes and aborted with return code 134.
+
+The gate-level simulation of section 5 runs on droop_monitor with reset high in 2% of cycles and the
+other inputs drawn evenly, over 10,000 cycles of the SDC's period from seed 1. The testbench changes
+the inputs half a period before the capture edge, while the SDC gives them 80% of the period. On a
+block routed with an 8.0 ns period it found 786 mismatches with an 8.0 ns testbench period, the ten
+that it prints all on low_count, and none with 10.0 ns, so the SDC states 10.0 ns.

@@ -421,6 +421,11 @@ and ff. In the run at 2 workers the cheap steps took 52% of the searches' CPU ti
 and the check 18%, by the table of processes that each search writes into its search.txt. The whole
 library, eight cells at three corners, took 7.54 CPU minutes in ``make lib`` on 8 workers.
 
+While it runs, the characteriser prints a progress line as the last task of each cell at each corner
+ends. The line gives the tasks ended of the total, the ngspice CPU minutes of the ended tasks and the
+wall minutes since the start. A latch's constraint search is one task of many ngspice runs, so the
+tasks of ``make lib`` number 57 against the 102 runs of its last line, which is unchanged.
+
 shade33 library architecture, section 6, gives the transients of the hardened latches as 4.3 and 1.7
 times as costly as the plain latch's. Scaled by these, with 5.8 CPU minutes for the plain latch, the TMR
 latch would take about 25 CPU minutes at three corners and the HiPeR-style latch about 10, against about

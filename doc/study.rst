@@ -152,6 +152,13 @@ the marginal defects, those whose verdict differs between the two runs. Every op
 ``python -m shade.study`` that the chosen action does not read stops the command with a message, so that
 no option is dropped without a word.
 
+Every command that runs a pool of tasks prints a progress line as each tenth of a stage's tasks ends,
+and when the stage's last task ends. The stages are the production test, the strikes of each method or
+option set, the settling runs and the storage searches, and the line gives the tasks ended of the
+stage's total, the ngspice CPU minutes of the ended tasks and the wall minutes since the stage began.
+``critical`` prints a line after each strike of its bisection. The last line of each command is
+unchanged.
+
 
 4. The tiny latch
 =================

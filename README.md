@@ -22,9 +22,9 @@ The commands run from the repository root. They are listed in the table below.
 | `make lib`          | Extracts the cells with `signoff extract` and characterises them with ngspice into build/lib. |
 | `make verilog`      | Writes build/verilog/shade33.v from the typical Liberty.                                 |
 | `make views-update` | Copies the built LEF, Liberty and Verilog to lef/, lib/ and verilog/, the committed views. |
-| `make block`        | Builds the routed block island_ctrl through OpenROAD-flow-scripts on the project's platform into build/block/6_final.odb and 6_final.gds. |
-| `make block-timing` | Prints the setup margin of the last built block at the slow and fast corners with the time that its latches may still borrow, its least period at the slow corner and its clock tree, and fails when a margin is negative. |
-| `make gatesim`      | Simulates the last built block's routed netlist against its RTL in Icarus Verilog with the library's Verilog models over 10,000 clock cycles of random inputs, and fails on any mismatch. |
+| `make block`        | Builds the routed blocks island_ctrl and droop_monitor through OpenROAD-flow-scripts on the project's platform into build/block/NAME, with 6_final.odb, 6_final.gds and 6_final.v. `make block-island_ctrl` builds one. |
+| `make block-timing` | For each block last built, checks every ABC run of its synthesis log, prints the setup margin at the slow and fast corners with the time that its latches may still borrow, its least period at the slow corner, the hold slack of every latch at both corners and its clock tree, and fails on an ABC failure, a negative margin or a negative hold slack. |
+| `make gatesim`      | Simulates each last built block's routed netlist against its RTL in Icarus Verilog with the library's Verilog models over 10,000 clock cycles of random inputs, and fails on any mismatch. |
 | `make register`     | Gives the setup and hold of the latch-pair register at its clock pin at tt, ss and ff, timed by OpenSTA on the built Liberty files. |
 | `make study-tiny`   | Runs the production test of every defect of the hand-worked tiny latch and compares it with the hand results. The strike results of the tiny latch are compared by the unit tests. |
 | `python -m shade.characterise --full-deck CELL` | Characterises the cell with every step of the latch constraint searches on the full deck, for a comparison with the usual searches that begin on a cheap deck. |
@@ -40,11 +40,13 @@ The commands run from the repository root. They are listed in the table below.
 The venv is made with the machine's python3 and is rebuilt only when pyproject.toml changes. `make test`
 runs the unit tests alone. Some of them read build/extracted, lib/ and verilog/, so they follow `make`.
 `make lef-update` copies the LEF alone. `make clean` removes build/. The characteriser runs as many
-ngspice processes as the machine has cores, each with one thread; `make lib JOBS=2` sets fewer. CI runs
+ngspice processes as the machine has cores, each with one thread; `make lib JOBS=2` sets fewer. It prints a
+progress line as each cell and corner finishes, and the study commands print one as each tenth of a stage's
+tasks finishes. CI runs
 .ci/run, which installs every package it uses and then runs `make check`.
 
 doc/characterisation.rst describes the benches, the tables and the limits of the Liberty files.
-doc/block.rst describes the routed block, its platform and its results. doc/study.rst describes the
+doc/block.rst describes the routed blocks, their platform and their results. doc/study.rst describes the
 defect set, the production test, the strike bench and the figures DC, SEV, PTVF and SEV_eff of the
 latches, and the hand-worked tiny latch that checks them.
 
@@ -72,11 +74,11 @@ The folders of the repository are listed in the table below.
 
 | Folder               | Holds                                                                            |
 |----------------------|----------------------------------------------------------------------------------|
-| shade/               | The Python package with rules, template, generators, LEF, characteriser, Verilog, datasheet and study. |
+| shade/               | The Python package: rules, template, generators, LEF, Verilog and the Liberty reader, with the packages characterise (the characteriser and its Liberty writer), block (the routed blocks' checks and timing) and study. |
 | slice/               | The slice template, template.toml.                                               |
 | cells/               | The CDL schematics, one a cell.                                                  |
 | lef/, lib/, verilog/ | The committed views: the LEF, the Liberty file of each corner and the Verilog models. |
-| block/               | RTL, constraints, flow configuration and platform of the routed block.           |
+| block/               | RTL, constraints and flow configuration of each routed block, and the platform.  |
 | signoff/             | shade33.toml, the copy of the locked limits, and pending.                        |
 | doc/                 | slice.rst, characterisation.rst, block.rst, study.rst, design_review.rst, and later the datasheets. |
 | tests/               | Unit tests, with their own inputs in cases/, files from elsewhere in fixtures/ and deliberate test bugs in faults/. |
