@@ -10,9 +10,9 @@ from shade.block import synthesis
 from shade.block.synthesis import SynthesisError
 
 CASES   = Path(__file__).parent / "cases" / "synthesis"
-ABORT   = CASES / "abc_abort.log"
-CLEAN9  = CASES / "abc9_clean.log"
-CLASSIC = CASES / "abc_clean.log"
+ABORT   = CASES / "abc_abort.txt"
+CLEAN9  = CASES / "abc9_clean.txt"
+CLASSIC = CASES / "abc_clean.txt"
 
 RETURN_CODE = ('Warning: ABC: execution of command ""/usr/local/bin/yosys-abc" -s -f '
                '/tmp/yosys-abc-WOkhjw/abc.script 2>&1" failed: return code 134.')
