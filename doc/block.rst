@@ -452,6 +452,11 @@ its clock tree, through its Q and an output buffer to status[1]. The least margi
 is 2.394 ns, at the master of charge_time[0], which borrows 0.121 ns of the 2.515 ns that it may. The
 least period at the slow corner is 4.0186 ns, bracketed from 4.0164 ns, against the stated 5.0 ns.
 
+The hold check of section 3.3 found each of the 24 latches of island_ctrl among the 43 hold endpoints
+at both corners. The worst hold slack is 0.0305 ns at the slow corner and 0.1222 ns at the fast
+corner, both at the master of state[0], in the run of ``make check`` that .ci/run made at commit
+53d0da9. The other figures of this section are the same in that run.
+
 
 4.3 Clock tree
 --------------
@@ -718,3 +723,48 @@ other inputs drawn evenly, over 10,000 cycles of the SDC's period from seed 1. T
 the inputs half a period before the capture edge, while the SDC gives them 80% of the period. On a
 block routed with an 8.0 ns period it found 786 mismatches with an 8.0 ns testbench period, the ten
 that it prints all on low_count, and none with 10.0 ns, so the SDC states 10.0 ns.
+
+
+7.1 Results
+-----------
+
+The results below come from the run of ``make check`` that .ci/run made at commit 53d0da9 on a clean
+clone on 2 cores (taskset -c 0,1, NUM_CORES = 2). They are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Registers
+     - 21 (16 of droop, 1 of low and 4 of low_count), built as 42 latches and 21 clock inverters, one
+       inverter to each register in the routed netlist
+   * - Cells other than fill
+     - 989, of which 5 clock buffers and 164 buffers from timing repair
+   * - Cell area and utilisation of the core
+     - 10744 um2, 69%
+   * - Routed wire length
+     - 12526 um, with 4299 vias and no violation left by the detailed router or the antenna check
+   * - Worst static IR drop, VDD and VSS
+     - 0.89 mV and 0.39 mV
+   * - ABC runs in the synthesis log
+     - 9, each clean, with 9 of 9 equivalence checks proved and at most 2 boxes in a run
+   * - Least margin with borrow, slow and fast corner
+     - 1.9833 ns at the master of low_count[0], and 5.2046 ns at the master of low_count[1]
+   * - Least period at the slow corner
+     - 7.5244 ns against the stated 10.0 ns
+   * - Worst hold slack, slow and fast corner
+     - 0.0268 ns at the master of droop[1], and 0.1053 ns at the master of droop[13], with each of the
+       42 latches among the 63 hold endpoints
+   * - Clock tree at the slow corner
+     - Insertion delay 1.3102 to 1.5303 ns at the slaves and 1.5081 to 1.7535 ns at the masters for
+       clock rising, five shade33_buf_1
+   * - Gate-level simulation
+     - 19,996 samples compared and no mismatch. The reference's outputs changed in 9998 samples on
+       droop, 5025 on low and 2438 on low_count.
+   * - Flow time, 2 cores
+     - 24 s by the flow's own count of its steps, against 11 s for island_ctrl
+
+Sign-off judges island_ctrl alone, so the kit's DRC and LVS of the routed check were not run on
+droop_monitor. The flow's own detailed routing and antenna checks are the only layout checks it has.
