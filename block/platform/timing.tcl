@@ -23,9 +23,9 @@ foreach corner $::env(CORNERS) {
 
 # ---------------------------------------------------------------- hold
 
-# Every latch's data pin is listed, so that python -m shade.block.hold can
-# find each one among the hold endpoints of both corners, the masters and
-# slaves of the registers included.
+# Every latch of the block is listed, so that python -m shade.block.hold
+# can find each one among the hold endpoints of both corners, the masters
+# and slaves of the registers included.
 foreach corner $::env(CORNERS) {
   report_checks -path_delay min -scenes $corner -group_path_count 100000 -endpoint_path_count 1 \
     -format full -digits 4 > $::env(REPORTS_DIR)/hold_paths_$corner.rpt
