@@ -42,6 +42,20 @@ def corners(config=CONFIG):
     return found
 
 
+def liberty_files(config=CONFIG):
+    """The Liberty file that the configuration names for each corner."""
+    project = _toml(config)
+    found = {}
+    for entry in project.get("corner", []):
+        files = entry.get("lib", [])
+        if len(files) != 1:
+            raise ConditionsError(f"{config}: corner {entry.get('name')} must name exactly one Liberty file")
+        found[entry["name"]] = Path(files[0])
+    if not found:
+        raise ConditionsError(f"{config}: no corners")
+    return found
+
+
 MACRO = re.compile(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", re.M | re.S)
 SIZE  = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.M)
 
