@@ -275,8 +275,10 @@ has a setup and a hold at its clock pin. ``make register`` times the register of
 with OpenSTA on each corner's Liberty file, with 0.1 ns edges on clock and D and the clock propagated
 through the inverter. The hold is the negative of the hold slack at the master's D for data launched
 on the clock edge. For the setup the data arrives late in the master's open phase, and the setup is the
-closing edge less the time that the master may still borrow. The results are given in the table below,
-in ns at the clock pin, where a positive setup is before the rising edge and a positive hold after it.
+closing edge less the time that the master may still borrow. OpenSTA loads the inverter with the least
+capacitance of the master's GATE for the setup, whose capture clock is early, and with the greatest for
+the hold (doc/characterisation.rst, section 2.4). The results are given in the table below, in ns at
+the clock pin, where a positive setup is before the rising edge and a positive hold after it.
 
 .. list-table::
    :header-rows: 1
@@ -288,27 +290,30 @@ in ns at the clock pin, where a positive setup is before the rising edge and a p
      - Hold, D rising
      - Hold, D falling
    * - tt
-     - -0.0277
-     - 0.0181
-     - 0.0274
-     - -0.0177
+     - -0.0077
+     - 0.0325
+     - 0.0288
+     - -0.0141
    * - ss
-     - -0.0301
-     - 0.0338
-     - 0.0395
-     - -0.0236
+     - -0.0145
+     - 0.0455
+     - 0.0398
+     - -0.0228
    * - ff
-     - -0.0230
-     - 0.0116
-     - 0.0206
-     - -0.0161
+     - -0.0021
+     - 0.0276
+     - 0.0227
+     - -0.0106
 
 The largest hold is 0.040 ns at ss. island_ctrl.sdc sets a least input delay of 0.10 ns on every data
 input, which covers it, and so does droop_monitor.sdc. The clock tree adds its insertion delay to the
 hold that the inputs see at the port (section 4.3), and the flow's repair_timing inserts hold buffers
-for that part. The routed block's hold is checked apart from these figures (section 3.3). The latch's own
-setup in the Liberty is judged by a 10% pushout of Q's arrival and its hold by a 10% glitch on Q,
-doc/characterisation.rst, section 3.3, so the register's figures carry the same criteria.
+for that part. The routed block's hold is checked apart from these figures (section 3.3).
+
+The figures are OpenSTA's, on the latch's tables, which judge its setup by a 10% pushout of Q's arrival
+and its hold by a 10% glitch on Q with ideal edges at its pins (doc/characterisation.rst, section 3.3).
+On transistors the register is judged by the value that it ends on, in the bench of section 3.4, which
+the register met at each of these figures.
 
 
 3.2 Margin with borrow
@@ -351,6 +356,99 @@ negative slack, when a latch of the list is the endpoint of no hold path in a co
 report holds a setup path or two paths to one endpoint, and when the list or a report cannot be read.
 It prints each corner's endpoint count, the latches found and the worst hold slack.
 
+
+3.4 Register and latch on transistors
+-------------------------------------
+
+``python -m shade.block.register_bench`` checks OpenSTA's setup and hold on the committed Liberty
+against the extracted cells in ngspice. Sign-off runs it at each corner as the bench register_dlat, and
+its row register_sta allows no case in which OpenSTA accepts a value that the transistors fail. The
+circuits are given in the table below. Every source edge has a transition of 0.1 ns, and Q carries
+10 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Circuit
+     - Drives
+   * - register_buffered
+     - The register of cells_register.v, with a shade33_buf_1 from each source to C and to D, as the
+       blocks' SDC drives their inputs and as the clock tree is built.
+   * - register_clock_buffered
+     - The register, with a shade33_buf_1 to C and the D source at the pin.
+   * - register
+     - The register, with both sources at its pins, as ``make register`` times it.
+   * - latch_buffered
+     - shade33_dlat_1 alone, with the GATE source at its pin and a shade33_buf_1 to D.
+   * - latch
+     - shade33_dlat_1 alone, with both sources at its pins, the condition of its own tables.
+
+Each circuit has four cases, the setup and the hold for D rising and falling, timed between the
+midpoints of the sources. The register's clock edge is C rising, after a clock pulse that stores the old
+D. The latch's is GATE falling, with GATE open from the start. A setup passes when Q ends within 1% of
+VDD of the new D, and a hold when it ends on the old value. OpenSTA times the same netlist with a
+propagated clock and 0.1 ns input transitions. Each case is bisected on transistors over 10 steps
+from 0.256 ns below to 0.256 ns above OpenSTA's value, so the first step is the verdict at OpenSTA's
+value, and the need is the least passing value within 0.5 ps. Each step runs each case in its own
+ngspice process.
+
+In the run that ``make check`` made at commit 0000000, no case failed at any corner. The least spare of
+each circuit and check, OpenSTA's value less the transistors' need, is given in the table below in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Circuit
+     - Setup, tt
+     - Setup, ss
+     - Setup, ff
+     - Hold, tt
+     - Hold, ss
+     - Hold, ff
+   * - register_buffered
+     - 40.0
+     - 57.5
+     - 33.0
+     - 60.0
+     - 90.5
+     - 42.5
+   * - register_clock_buffered
+     - 7.5
+     - 12.0
+     - 7.5
+     - 2.0
+     - 0.5
+     - 3.0
+   * - register
+     - 2.5
+     - 5.0
+     - 3.0
+     - 2.5
+     - 0.0
+     - 3.5
+   * - latch_buffered
+     - 42.0
+     - 54.5
+     - 37.0
+     - 49.0
+     - 75.0
+     - 38.5
+   * - latch
+     - 10.5
+     - 12.5
+     - 10.5
+     - 0.0
+     - 0.5
+     - 0.0
+
+A spare of 0.0 ps means that the transistors fail within one step, 0.5 ps, below OpenSTA's value. The
+latch's hold is set by a 10% glitch on Q, which lies within 1 ps of the capture boundary, so every
+hold that OpenSTA takes from the tables with the clock at the latch's pin keeps only the error of the
+delay tables as its spare. Where a buf_1 drives D, OpenSTA times the buffer into D's least
+capacitance, and its holds lie 38 to 91 ps above the transistors' need. The hold tables are measured
+with an ideal D source, which the buffer does not match.
 
 4. Results
 ==========

@@ -102,6 +102,14 @@ divided by VDD, with 1 fF on every output. It is measured in every state of the 
 rise_capacitance and fall_capacitance are the greatest over those states. The capacitance attribute is
 their mean.
 
+The same runs give each edge a least capacitance, the charge that the source has delivered when the
+pin crosses its midpoint divided by half the swing, which is the lumped load that a driver reaches the
+midpoint with. rise_capacitance_range and fall_capacitance_range hold the least over all states and
+the greatest above. OpenSTA loads a pin with the least on the early paths of an analysis, the data of a
+hold check and the capture clock of a setup check, and with the greatest on the late paths. A pin
+whose charge mostly flows after its midpoint, or whose load changes with the state, therefore moves a
+driver's early arrival ahead of its late one, as it does on transistors.
+
 2.5 Leakage
 -----------
 
@@ -142,8 +150,10 @@ transitions up to 0.1 ns.
 3.2 Constraint benches
 ----------------------
 
-The setup, hold and pulse-width tables run over the transitions given below. The Verilog writer reads
-their entries at 0.1 ns on both axes.
+The setup, hold and pulse-width tables run over the transitions given below. They start at the
+smallest transition of the delay tables, because the register's inverter drives its master's GATE
+in 0.05 to 0.09 ns from a clock edge of 0.1 ns, and OpenSTA would otherwise extrapolate below 0.1 ns. The Verilog writer reads their
+entries at 0.1 ns on both axes.
 
 .. list-table::
    :header-rows: 1
@@ -152,9 +162,9 @@ their entries at 0.1 ns on both axes.
    * - Index
      - Points (ns)
    * - Constrained pin transition
-     - 0.1, 0.5, 2.5
+     - 0.02, 0.1, 0.5, 2.5
    * - Related pin transition
-     - 0.1, 0.5, 2.5
+     - 0.02, 0.1, 0.5, 2.5
 
 Each constraint bench starts with GATE high and D at the old value, so that Q holds the old value, and
 moves D to the new value as the table below describes for a constraint value v. Q carries 10 fF. The
@@ -188,7 +198,7 @@ longer reaches the midpoint, and v is then the parameter of this shape rather th
 Setup and pulse width are also run once without a closing edge, which gives the reference arrival of
 section 3.3. For setup, D moves while GATE stays high, which is the D to Q arc at the index transition
 and 10 fF. For the pulse width, GATE opens on the new D and stays open, which is the GATE to Q arc. The
-reference of a setup entry depends on the transition and direction of D only, so the three entries of
+reference of a setup entry depends on the transition and direction of D only, so the four entries of
 one row share one reference run.
 
 3.3 Criteria
@@ -256,7 +266,7 @@ below, where r_D and r_G are the full ramps of D and GATE, the transition divide
      - r_G / 8, a pulse whose level stops at one eighth of VDD
      - r_G + 1 ns, a full pulse with a top 1 ns long
 
-After 12 steps the interval is 1/4096 of the bounds, 0.57 ps at 0.1 ns on both axes and 2.5 ps at
+After 12 steps the interval is 1/4096 of the bounds, 0.50 ps at 0.02 ns and 0.57 ps at 0.1 ns on both axes and 2.5 ps at
 2.5 ns. The stated value is the upper end of the last interval, which is the least value seen to pass,
 rounded up to the six digits that the Liberty prints.
 
@@ -303,7 +313,7 @@ deck alone meets exactly the same values. ``python -m shade.characterise --full-
 on the full deck, for a comparison.
 
 All entries of the five tables of a corner share one search, so each step is one ngspice process of
-42 runs. A stated value that the full deck has run is not run again. Its rounding to six digits adds at
+72 runs. A stated value that the full deck has run is not run again. Its rounding to six digits adds at
 most 1e-5 of the value, and the search relies on a verdict that changes once, as every bisection does.
 
 3.5 Pin capacitance and leakage
@@ -311,10 +321,46 @@ most 1e-5 of the value, and the search relies on a verdict that changes once, as
 
 The capacitance bench of section 2.4 writes the state through GATE before the measured edges. D is
 measured with GATE high and with GATE low on either stored value, and GATE with D at either level on
-either stored value. As in section 2.4 the greatest of these is published. While GATE is high, D drives
-the storage node, the forward inverter and the keeper's gate capacitance between the storage nodes, and
-while GATE is low it drives the closed transmission gate only. At tt, in the run of section 3.6, D
-took 15.0 fF to 15.2 fF with GATE high and 1.8 fF with GATE low, and GATE took 7.6 fF to 8.6 fF.
+either stored value. While GATE is high, D drives the storage node, the forward inverter and the
+keeper's gate capacitance between the storage nodes, and while GATE is low it drives the closed
+transmission gate only. With GATE high most of D's charge flows through the transmission gate after
+D's midpoint. GATE's own charge depends on D, because the pass transistors' channels form or not.
+
+The figures of the latch are given in the table below, in fF, from the Liberty files that ``make lib``
+wrote at the commit that brought the capacitance ranges. The least of D is taken with GATE low, and the
+least of GATE on its falling edge with D high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - D, greatest over the whole edge, rise and fall
+     - 15.0, 15.2
+     - 14.6, 14.8
+     - 15.8, 15.7
+   * - D, least to the midpoint, rise and fall
+     - 1.72, 1.75
+     - 1.78, 1.83
+     - 1.67, 1.70
+   * - GATE, greatest over the whole edge, rise and fall
+     - 8.64, 8.57
+     - 8.28, 8.21
+     - 9.07, 8.99
+   * - GATE, least to the midpoint, rise and fall
+     - 7.22, 6.39
+     - 6.86, 6.12
+     - 7.63, 6.75
+
+A D that moves after GATE has closed, as in a hold check, sees 1.7 to 1.8 fF, so OpenSTA times its
+driver into that load on the hold check's early path. tests/test_pin_capacitance.py measures D's
+rising and GATE's falling least in decks written apart from the characteriser, at tt with ngspice's own
+integral, and requires them within 2% of the Liberty. It also drives GATE from the extracted inverter
+with a 0.1 ns edge and requires the inverter into a capacitor of GATE's least fall capacitance to reach
+the midpoint within 5% of the same time, and into its greatest to be more than 5% later.
 
 Leakage is given for the six reachable states, each with a when condition over D, GATE and Q as in the
 kit's latches. All states are copies of the cell in one DC sweep. The sweep first lowers GATE with D at
@@ -329,7 +375,7 @@ converged on that balance and drew 0.69 mW.
 
 The figures below come from one run of ``python -m shade.characterise --netlists build/extracted
 --jobs 4 shade33_dlat_1`` at commit d26bfa5 on the extracted netlist. ``make lib`` gives the same
-tables. Delays are at an input transition of 0.1 ns and a load of 10 fF, and constraints at 0.1 ns on
+entries at 0.1 ns. Delays are at an input transition of 0.1 ns and a load of 10 fF, and constraints at 0.1 ns on
 both axes.
 
 .. list-table::
@@ -418,8 +464,14 @@ The searches took 0.49 and 0.41 of their CPU time before, at 4 and 2 workers, an
 and 0.58. The method before took 11% more CPU on 2 workers than on 4, so both pairs are given. The
 searches on the full deck alone gave the same stated value on every entry of the five tables at tt, ss
 and ff. In the run at 2 workers the cheap steps took 52% of the searches' CPU time, the full steps 30%
-and the check 18%, by the table of processes that each search writes into its search.txt. The whole
-library, eight cells at three corners, took 7.54 CPU minutes in ``make lib`` on 8 workers.
+and the check 18%, by the table of processes that each search writes into its search.txt. These runs
+had tables of three transitions a side.
+
+The tables of four transitions a side have 72 runs a search step against 42. Run again at the commit
+that brought them, with 4 workers, the latch took 3.55 CPU minutes in its searches and 5.30 in all at
+three corners. The whole library, eight cells at three corners, took 5.69 CPU minutes in ``make lib``
+on 8 workers, 3.51 of them in the searches, against 3.66 and 1.71 with three transitions a side in the
+same session on this machine.
 
 While it runs, the characteriser prints a progress line as the last task of each cell at each corner
 ends. The line gives the tasks ended of the total, the ngspice CPU minutes of the ended tasks and the
@@ -427,8 +479,8 @@ wall minutes since the start. A latch's constraint search is one task of many ng
 tasks of ``make lib`` number 57 against the 102 runs of its last line, which is unchanged.
 
 shade33 library architecture, section 6, gives the transients of the hardened latches as 4.3 and 1.7
-times as costly as the plain latch's. Scaled by these, with 5.8 CPU minutes for the plain latch, the TMR
-latch would take about 25 CPU minutes at three corners and the HiPeR-style latch about 10, against about
+times as costly as the plain latch's. Scaled by these, with 5.3 CPU minutes for the plain latch, the TMR
+latch would take about 23 CPU minutes at three corners and the HiPeR-style latch about 9, against about
 41 and 16 with the method before at 9.0 to 10.0 CPU minutes.
 
 4. Limits

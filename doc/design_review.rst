@@ -419,3 +419,26 @@ table below. Findings E3 and E5 belong to the datasheets and E2 and E4 to the mi
        and a worst hold slack of 0.0268 ns over its 42 latches in the run of ``make check`` at
        commit 53d0da9 (doc/block.rst, section 7.1); tests/test_synthesis.py, test_copied_abort_fails;
        tests/test_hold.py.
+
+
+7. Register timing against transistors
+======================================
+
+The finding below came from simulating the register with library cells driving its pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - One capacitance each for D and GATE
+     - OpenSTA accepted register holds up to 53 ps early with buf_1 driving D.
+     - high
+     - Least capacitance to the midpoint on early paths, and constraint tables from 0.02 ns.
+     - Bench register_dlat, row register_sta.

@@ -438,14 +438,16 @@ def latch_result():
     result = benches.Result(CELL, CORNER, 31.0464)
     result.timings = [benches.Timing("D", "Q", "positive_unate", tables),
                       benches.Timing("GATE", "Q", "non_unate", tables, "rising_edge")]
-    result.capacitance = {"D": (0.016, 0.017), "GATE": (0.009, 0.01)}
+    result.capacitance = {"D": benches.PinCapacitance(0.016, 0.017, 0.0018, 0.0019),
+                          "GATE": benches.PinCapacitance(0.009, 0.01, 0.007, 0.006)}
     result.leakage = [({"D": 0, "GATE": 1, "Q": 0}, 3.0), ({"D": 1, "GATE": 0, "Q": 0}, 5.0)]
     result.max_capacitance = {"Q": 0.2}
     square = np.arange(size * size, dtype=float).reshape(size, size) / 100
     result.constraints = [
         benches.Constraint("D", "GATE", "hold_falling", {"rise_constraint": -square, "fall_constraint": -square}),
         benches.Constraint("D", "GATE", "setup_falling", {"rise_constraint": square, "fall_constraint": square}),
-        benches.Constraint("GATE", "GATE", "min_pulse_width", {"rise_constraint": np.array([0.12, 0.15, -0.02])})]
+        benches.Constraint("GATE", "GATE", "min_pulse_width",
+                           {"rise_constraint": np.linspace(-0.02, 0.15, size)})]
     return result
 
 
@@ -472,13 +474,18 @@ def test_latch_liberty_has_the_kit_shape():
     assert [t.value("timing_type") for t in data.subgroups("timing")] == ["hold_falling", "setup_falling"]
     setup = data.subgroups("timing")[1].table("rise_constraint")
     assert setup.index_1 == setup.index_2 == grid.CONSTRAINT_SLEWS_NS
-    assert setup.values[1][2] == pytest.approx(0.05)
+    assert setup.values[1][2] == pytest.approx((len(grid.CONSTRAINT_SLEWS_NS) + 2) / 100)
+    assert data.value("rise_capacitance") == "0.016"
+    assert data.complex_values("rise_capacitance_range") == ["0.0018", "0.016"]
+    assert data.complex_values("fall_capacitance_range") == ["0.0019", "0.017"]
 
     gate = cell.subgroup("pin", "GATE")
     assert gate.value("clock") == "true"
     (pulse,) = gate.subgroups("timing")
     assert (pulse.value("related_pin"), pulse.value("timing_type")) == ("GATE", "min_pulse_width")
-    assert pulse.table("rise_constraint").values == [[0.12, 0.15, -0.02]]
+    assert pulse.table("rise_constraint").values[0] == pytest.approx(np.linspace(-0.02, 0.15, len(grid.CONSTRAINT_SLEWS_NS)),
+                                                                     abs=1e-6)
+    assert gate.complex_values("fall_capacitance_range") == ["0.006", "0.01"]
 
 
 def test_verilog_point_stays_an_index_of_the_constraint_tables():

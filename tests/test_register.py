@@ -80,10 +80,14 @@ def at(table, first, second):
     return along(table.index_2, table.values[table.index_1.index(first)], second)
 
 
-def closing(library):
-    """Delay and slew of the inverter as C rises and the master's GATE falls."""
+def closing(library, early=False):
+    """Delay and slew of the inverter as C rises and the master's GATE falls.
+
+    A late clock loads the inverter with GATE's fall_capacitance, and an early
+    one with the least of its fall_capacitance_range.
+    """
     gate = library.subgroup("cell", "shade33_dlat_1").subgroup("pin", "GATE")
-    load = float(gate.value("fall_capacitance"))
+    load = float(gate.complex_values("fall_capacitance_range")[0] if early else gate.value("fall_capacitance"))
     arc = library.subgroup("cell", "shade33_inv_1").subgroup("pin", "Y").subgroup("timing")
     assert arc.table("cell_fall").variables == ("input_net_transition", "total_output_net_capacitance")
     return at(arc.table("cell_fall"), SLEW_NS, load), at(arc.table("fall_transition"), SLEW_NS, load)
@@ -110,17 +114,17 @@ def measured(tmp_path_factory):
 def test_hold_rise_against_the_tables(typical, measured):
     delay, slew = closing(typical)
     hand = delay + constraint(typical, "hold_falling", "rise_constraint", slew)
-    assert hand == pytest.approx(0.0274, abs=0.0005)
+    assert hand == pytest.approx(0.0288, abs=0.0005)
     assert measured.hold_rise == pytest.approx(hand, rel=SHARE)
     assert measured.hold_fall != pytest.approx(hand, rel=SHARE)
 
 
 # D falls late in the master's open phase and is checked against the GATE
-# falling one inverter fall delay after C rises. That is the setup_falling
-# fall_constraint with the inverter's fall_transition as the GATE slew, and
-# the setup at C is that check less the inverter's cell_fall.
+# falling one early inverter fall delay after C rises. That is the
+# setup_falling fall_constraint with the inverter's fall_transition as the
+# GATE slew, and the setup at C is that check less the inverter's cell_fall.
 def test_setup_fall_against_the_tables(typical, measured):
-    delay, slew = closing(typical)
+    delay, slew = closing(typical, early=True)
     hand = constraint(typical, "setup_falling", "fall_constraint", slew) - delay
     assert measured.setup_fall == pytest.approx(hand, rel=SHARE)
     assert measured.setup_rise != pytest.approx(hand, rel=SHARE)

@@ -2,12 +2,13 @@
 # test_register_bench.py : register and latch timing against OpenSTA
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from shade import liberty_reader
+from shade import liberty_reader, logic
 from shade.block import register, register_bench
 from shade.block.critical_path import PathError
 from shade.block.register_bench import CASES, CIRCUITS, BenchError, Found, search
@@ -136,6 +137,39 @@ def test_register_is_primed_by_a_clock_pulse_and_the_latch_closes_once():
 def test_value_beyond_the_reach_fails():
     with pytest.raises(BenchError, match="beyond the bench's reach"):
         register_bench.drives(CASES[0], register_bench.REACH_NS + 0.001, VDD)
+
+
+# ---------------------------------------------------------------- circuits
+
+def spice_connections(item):
+    """Each instance of a case's copy in ngspice as {pin: net}, from its cell's port order."""
+    cells = {name: logic.load(name) for name in register_bench.NETLIST_CELLS}
+    found = {}
+    for line in register_bench.circuit_lines(item, cells):
+        fields = line.split()
+        if fields[0].startswith("x"):
+            pins = [pin for pin in cells[fields[-1]].ports if pin not in ("VDD", "VSS")]
+            found[fields[0][1:]] = dict(zip(pins, fields[1:]))
+    return found
+
+
+def verilog_connections(item):
+    found = {}
+    for match in re.finditer(r"^\s*shade33_\w+ (\w+) \((.*)\);$", register_bench.verilog(item.circuit), re.M):
+        found[match.group(1)] = dict(re.findall(r"\.(\w+)\((\w+)\)", match.group(2)))
+    return found
+
+
+# The Verilog's ports C and D are the ngspice copy's sources.
+@pytest.mark.parametrize("name", [circuit.name for circuit in CIRCUITS])
+def test_ngspice_copy_and_verilog_connect_the_same_pins(name):
+    item = case(name, "hold", True)
+    sources = {"clock_source": "C", "data_source": "D", "q": "Q"}
+    spice = {instance: {pin: sources.get(net, net) for pin, net in pins.items()}
+             for instance, pins in spice_connections(item).items()}
+    assert spice == verilog_connections(item)
+    assert ("clock_buffer" in spice, "data_buffer" in spice) == (item.circuit.clock_buffer, item.circuit.data_buffer)
+    assert ("master" in spice) == item.circuit.register
 
 
 # ---------------------------------------------------------------- verdict

@@ -12,8 +12,11 @@ if { ![info exists clock_period] } {
 set io_share 0.2
 
 # A register's master latch closes one inverter delay after the clock
-# rises, so an input must hold past that edge. doc/block.rst gives the
-# register's largest hold at its clock pin.
+# rises, so an input must hold past that edge. The least input delay covers
+# the register's largest hold at its clock pin with ideal edges there, which
+# doc/block.rst section 3.1 gives at each corner. The clock tree's insertion
+# delay and the input buffer's early arrival at D add to it, and the flow's
+# hold repair covers them.
 set register_hold 0.10
 
 create_clock -name droop_clock -period $clock_period [get_ports clock]

@@ -8,17 +8,19 @@ current_design island_ctrl
 # strobe clocks the status latches and is high in the second half of each
 # period, so they open half a period after the inputs are launched and close
 # before the next inputs arrive. The period is stated at the slow corner,
-# 3.00 V and 125 C. The period search of corners.tcl sets clock_period
+# 3.00 V and 125 C. The period search of timing.tcl sets clock_period
 # before it reads this file again.
 if { ![info exists clock_period] } {
   set clock_period 5.0
 }
 set io_share 0.2
 
-# A register's master latch closes one inverter delay after the clock rises,
-# so an input must hold past that edge. The least input delay covers the
-# register's largest hold at its clock pin, which doc/block.rst gives at each
-# corner.
+# A register's master latch closes one inverter delay after the clock
+# rises, so an input must hold past that edge. The least input delay covers
+# the register's largest hold at its clock pin with ideal edges there, which
+# doc/block.rst section 3.1 gives at each corner. The clock tree's insertion
+# delay and the input buffer's early arrival at D add to it, and the flow's
+# hold repair covers them.
 set register_hold 0.10
 
 create_clock -name island_clock -period $clock_period [get_ports clock]

@@ -39,7 +39,7 @@ class Result:
     corner:          object
     area:            float
     timings:         list = field(default_factory=list)
-    capacitance:     dict = field(default_factory=dict)     # pin: (rise pF, fall pF)
+    capacitance:     dict = field(default_factory=dict)     # pin: PinCapacitance
     leakage:         list = field(default_factory=list)     # (state, pW)
     max_capacitance: dict = field(default_factory=dict)     # output: pF
     constraints:     list = field(default_factory=list)
@@ -137,17 +137,35 @@ def arc_timings(tasks, vdd):
 
 # ---------------------------------------------------------------- pins and leakage
 
+@dataclass
+class PinCapacitance:
+    """Greatest charge over swing of each edge, and least charge to the midpoint over half the swing, in pF."""
+    rise:       float
+    fall:       float
+    least_rise: float
+    least_fall: float
+
+
 def pin_capacitance(folder, pin, states, pulse, vdd):
-    """Greatest charge over swing of the rising and of the falling edge, in pF."""
+    """A pin's capacitances over every state of the measured edges.
+
+    The least is the charge that the pin takes up to its midpoint, over half the
+    swing, which is the lumped load that a driver would reach the midpoint with.
+    """
     names = [f"v({pin.lower()})", f"i(v{pin.lower()})"]
-    rising, falling = [], []
+    total, early = ([], []), ([], [])
     for number, _ in enumerate(states):
         waves = read_waveforms(Path(folder) / f"state_{number}.txt", names)
         time = waves["time"] * 1e9
         for index, (start, stop) in enumerate(pulse.edges):
-            charge = -integral(time, waves[names[1]], start, stop) * 1e-9
-            (rising if index == 0 else falling).append(abs(charge) / vdd * 1e12)
-    return max(rising), max(falling)
+            middle = crossing(time, waves[names[0]], grid.DELAY_SHARE * vdd, index == 0, start, stop)
+            total[index].append(abs(integral(time, waves[names[1]], start, stop)) * 1e-9 / vdd * 1e12)
+            early[index].append(abs(integral(time, waves[names[1]], start, middle)) * 1e-9
+                                / (grid.DELAY_SHARE * vdd) * 1e12)
+    found = PinCapacitance(max(total[0]), max(total[1]), min(early[0]), min(early[1]))
+    if found.least_rise > found.rise or found.least_fall > found.fall:
+        raise MeasureError(f"{folder}: {pin} takes less charge over the whole edge than up to its midpoint")
+    return found
 
 
 def leakage(log, states):

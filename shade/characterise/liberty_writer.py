@@ -7,8 +7,8 @@ from shade.logic import condition
 
 TEMPLATE   = "shade33_7x7"
 POWER      = "shade33_power_7x7"
-CONSTRAINT = "shade33_constraint_3x3"
-PULSE      = "shade33_pulse_3"
+CONSTRAINT = f"shade33_constraint_{len(grid.CONSTRAINT_SLEWS_NS)}x{len(grid.CONSTRAINT_SLEWS_NS)}"
+PULSE      = f"shade33_pulse_{len(grid.CONSTRAINT_SLEWS_NS)}"
 
 
 def number(value):
@@ -158,14 +158,16 @@ def cell(result):
 
     latch = result.cell.latch
     for pin in result.cell.inputs:
-        rise, fall = result.capacitance[pin]
+        found = result.capacitance[pin]
         lines.append(f"    pin ({pin}) {{")
         if latch and pin == latch.enable:
             lines.append("      clock : true;")
         lines += ['      direction : "input";',
-                  f"      capacitance : {number((rise + fall) / 2)};",
-                  f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};",
+                  f"      capacitance : {number((found.rise + found.fall) / 2)};",
+                  f"      rise_capacitance : {number(found.rise)};",
+                  f"      fall_capacitance : {number(found.fall)};",
+                  f"      rise_capacitance_range ({number(found.least_rise)}, {number(found.rise)});",
+                  f"      fall_capacitance_range ({number(found.least_fall)}, {number(found.fall)});",
                   f"      max_transition : {number(grid.MAX_TRANSITION_NS)};"]
         for constraint in (c for c in result.constraints if c.pin == pin):
             lines += constraint_group(constraint)

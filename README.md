@@ -26,6 +26,7 @@ The commands run from the repository root. They are listed in the table below.
 | `make block-timing` | For each block last built, checks every ABC run of its synthesis log, prints the setup margin at the slow and fast corners with the time that its latches may still borrow, its least period at the slow corner, the hold slack of every latch at both corners and its clock tree, and fails on an ABC failure, a negative margin or a negative hold slack. |
 | `make gatesim`      | Simulates each last built block's routed netlist against its RTL in Icarus Verilog with the library's Verilog models over 10,000 clock cycles of random inputs, and fails on any mismatch. |
 | `make register`     | Gives the setup and hold of the latch-pair register at its clock pin at tt, ss and ff, timed by OpenSTA on the built Liberty files. |
+| `python -m shade.block.register_bench --corner CORNER --jobs N` | Bisects the setup and hold of the register and the latch on the extracted cells, with buf_1 drivers or ideal edges at their pins, against OpenSTA on the committed Liberty, and writes the table into build/register_bench. Sign-off runs it at every corner as the bench register_dlat. |
 | `make study-tiny`   | Runs the production test of every defect of the hand-worked tiny latch and compares it with the hand results. The strike results of the tiny latch are compared by the unit tests. |
 | `python -m shade.characterise --full-deck CELL` | Characterises the cell with every step of the latch constraint searches on the full deck, for a comparison with the usual searches that begin on a cheap deck. |
 | `python -m shade.study test NETLIST` | Runs the production test of every defect of a latch netlist and writes its defect table and summary into build/study. |
@@ -93,7 +94,7 @@ none of them but Tcl. It installs only Debian's make, patch, rsync, git, time an
 |------------------------|--------------------------------------------------------------|
 | ngspice                | Characterisation and the study benches, with the kit's models. |
 | Icarus Verilog         | Unit tests that compile and simulate the Verilog models, and the routed block's gate-level simulation. |
-| OpenSTA (sta)          | The register's setup and hold at its clock pin.              |
+| OpenSTA (sta)          | The register's setup and hold at its clock pin, and the register bench's comparison. |
 | Tcl (tclsh)            | The platform's reading of the clock period from a design's SDC. |
 | KLayout                | Layout checks in sign-off. The generators use its Python module from PyPI. |
 | Magic                  | Extraction of the cell layouts.                              |
