@@ -393,8 +393,18 @@ from 0.256 ns below to 0.256 ns above OpenSTA's value, so the first step is the 
 value, and the need is the least passing value within 0.5 ps. Each step runs each case in its own
 ngspice process.
 
-In the run that ``make check`` made at commit 0000000, no case failed at any corner. The least spare of
-each circuit and check, OpenSTA's value less the transistors' need, is given in the table below in ps.
+The bench stops when the lower end of a bracket passes or its upper end fails, when Q has not held the
+old value before D moves, when a source strays from its drive, and when OpenSTA cannot time a case.
+tests/test_register_bench.py checks the search and the verdicts on stand-ins, compares OpenSTA's values
+for the latch alone with its table entries and for the register alone with ``make register``, and
+repeats two verdicts of the latch in a deck written apart from the bench. The deliberate test bug
+tests/faults/drop_data_capacitance_range.patch removes D's capacitance range from a copy of the
+committed Liberty, and the same test file requires the bench to find on that copy the register's hold
+with buf_1 drivers at tt that OpenSTA accepts and the transistors fail.
+
+In the run of ``make check`` that .ci/run made at commit 84624cc, no case failed at any corner, and the
+bench took 2.8 to 3.4 ngspice CPU minutes a corner. The least spare of each circuit and check,
+OpenSTA's value less the transistors' need, is given in the table below in ps.
 
 .. list-table::
    :header-rows: 1
@@ -453,9 +463,9 @@ with an ideal D source, which the buffer does not match.
 4. Results
 ==========
 
-The results below come from the flow's reports in the run of ``make check`` that .ci/run made on a
-clean clone of this configuration on 2 cores (taskset -c 0,1, NUM_CORES = 2), on the LEF and Liberty
-files that hold shade33_dlat_1. The figures of the layout are given in the table below.
+The results below come from the flow's reports in the run of ``make check`` that .ci/run made at commit
+84624cc on a clean clone of this configuration on 2 cores (taskset -c 0,1, NUM_CORES = 2), on the LEF
+and Liberty files that hold shade33_dlat_1. The figures of the layout are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -467,22 +477,22 @@ files that hold shade33_dlat_1. The figures of the layout are given in the table
      - 11 (4 of the sequencer's state, which Yosys encodes one-hot, 4 of its charge timer and 3 of
        the alarm counter), built as 22 latches and 11 clock inverters
    * - Cells other than fill
-     - 320 (136 NAND2, 96 inverters, 60 buffers, 24 latches, 2 tiehi, 2 tielo)
+     - 330 (136 NAND2, 96 inverters, 70 buffers, 24 latches, 2 tiehi, 2 tielo)
    * - Buffers
-     - 12 on inputs, 19 on outputs, 6 in the clock trees of clock and strobe, 14 for hold, 8 from
+     - 12 on inputs, 19 on outputs, 6 in the clock trees of clock and strobe, 24 for hold, 8 from
        placement repair, and wake_buffer
    * - Fill cells
-     - 327
+     - 299
    * - Cell area
-     - 3584 um2, of which 756 um2 is the registers' latches and clock inverters
+     - 3695 um2, of which 756 um2 is the registers' latches and clock inverters
    * - Utilisation of the core
-     - 73.8%
+     - 76.1%
    * - Routed wire length
-     - 3573 um, with 1282 vias and no violation left by the detailed router
+     - 3701 um, with 1327 vias and no violation left by the detailed router
    * - Worst static IR drop, VDD and VSS
-     - 0.74 mV and 0.72 mV
+     - 0.83 mV and 0.65 mV
    * - Flow wall time, 2 cores
-     - 93 s, with 102 s of CPU time, in a second run of the flow alone on the same clone and cores,
+     - 52 s, with 58 s of CPU time, in a second run of the flow alone on the same clone and cores,
        whose routed database had the same checksum
 
 The flow's antenna check found no violation. In ``signoff run signoff/shade33.toml`` of the same
@@ -507,19 +517,19 @@ the slow corner and hold at the fast corner only. The slacks are given in the ta
      - strobe_clock
    * - Setup, slow corner
      - 0.000 ns
-     - 0.248 ns
+     - 0.123 ns
    * - Hold, slow corner
-     - 0.031 ns
-     - 0.581 ns
+     - 0.032 ns
+     - 0.516 ns
    * - Setup, fast corner
-     - 0.995 ns
-     - 0.923 ns
+     - 0.712 ns
+     - 0.866 ns
    * - Hold, fast corner
-     - 0.122 ns
-     - 0.317 ns
+     - 0.104 ns
+     - 0.271 ns
 
-The setup slack of island_clock at the slow corner is zero because two masters borrow, those of
-charge_time[0] and charge_time[1], by 0.121 ns and 0.107 ns.
+The setup slack of island_clock at the slow corner is zero because three masters borrow, those of
+charge_time[0], charge_time[1] and charge_time[2], by 0.409 ns, 0.390 ns and 0.032 ns.
 
 
 4.2 Margin and least period
@@ -538,22 +548,21 @@ below, over the 43 endpoints of each corner.
      - Endpoint
    * - slow
      - 0.0000 ns
-     - 0.4072 ns
+     - 0.4071 ns
      - status[1]
    * - fast
-     - 0.9229 ns
-     - 0.9951 ns
+     - 0.7115 ns
+     - 0.9950 ns
      - status[1]
 
 The least margin lies on the path from status_alarm, which opens 0.494 ns after strobe rises through
 its clock tree, through its Q and an output buffer to status[1]. The least margin of a latch endpoint
-is 2.394 ns, at the master of charge_time[0], which borrows 0.121 ns of the 2.515 ns that it may. The
-least period at the slow corner is 4.0186 ns, bracketed from 4.0164 ns, against the stated 5.0 ns.
+is 2.129 ns, at the master of charge_time[0], which borrows 0.409 ns of the 2.538 ns that it may. The
+least period at the slow corner is 4.0356 ns, bracketed from 4.0335 ns, against the stated 5.0 ns.
 
 The hold check of section 3.3 found each of the 24 latches of island_ctrl among the 43 hold endpoints
-at both corners. The worst hold slack is 0.0305 ns at the slow corner and 0.1222 ns at the fast
-corner, both at the master of state[0], in the run of ``make check`` that .ci/run made at commit
-53d0da9. The other figures of this section are the same in that run.
+at both corners. The worst hold slack is 0.0320 ns at the slow corner and 0.1041 ns at the fast
+corner, both at the master of alarm_count[1].
 
 
 4.3 Clock tree
@@ -573,20 +582,22 @@ pins lie one register inverter further from the root than the slaves' GATE pins.
      - Greatest insertion
      - Skew
    * - Slaves, clock rising
-     - 1.1157 ns
-     - 1.2804 ns
-     - 0.1647 ns
+     - 0.9739 ns
+     - 1.2631 ns
+     - 0.2893 ns
    * - Masters, clock rising
-     - 1.3185 ns
-     - 1.5091 ns
-     - 0.1906 ns
+     - 1.1359 ns
+     - 1.4903 ns
+     - 0.3543 ns
    * - Status latches, strobe rising
-     - 0.4940 ns
-     - 0.4946 ns
-     - 0.0006 ns
+     - 0.4564 ns
+     - 0.4935 ns
+     - 0.0371 ns
 
-The setup skew that OpenSTA gives for island_clock, between a master's opening edge and a slave's
-closing edge, is 0.3051 ns. The insertion delay is also the part of the inputs' hold at the port that
+The least insertion is OpenSTA's early latency, which loads every pin with its least capacitance, and
+the greatest its late latency, so the skew holds that difference as well as the tree's. The setup skew
+that OpenSTA gives for island_clock, between a master's opening edge and a slave's closing edge, is
+0.3027 ns. The insertion delay is also the part of the inputs' hold at the port that
 the flow's hold buffers cover (section 3.1).
 
 
@@ -610,7 +621,8 @@ before each clock edge, from the third cycle on, and any difference fails the ru
 
 In the run of section 4 the testbench compared 19,996 samples and found no mismatch. The reference's
 outputs changed in 310 samples on ready, 307 on tripped, 1391 on alarm_count and 2649 on status, and
-never on revision. The run took 2.9 s of wall time on one core, compilation included.
+never on revision. A second run of the testbench on that clone took 1.5 s of wall time on one core,
+compilation included.
 
 The testbench is checked in tests/test_gatesim.py on a hand-drawn netlist of a toggling register,
 tests/cases/gatesim/toggle_netlist.v. The deliberate test bug reset_ignored.patch beside it, applied to
@@ -627,9 +639,8 @@ a routed path of the slow corner again. timing.tcl writes the worst setup path o
 the slow corner into the flow's reports folder as worst_paths_slow.rpt, and after them the worst path
 from an input port to an output port. The module chains only gates whose output follows an input, so
 it takes the path of least slack that runs from an input port to an output port and prints each worse
-path that it passes over. In the run of section 4 it passed over the path from the slave of state[2]
-to the master of charge_time[0] and the path from limit[1] into status_alarm, because both end at a
-latch and the first starts at one.
+path that it passes over. In the run of section 4 it passed over the path from fault_n to the master
+of charge_time[0] and the path from enable into status_alarm, because both end at a latch.
 
 The module chains the path's cells from their extracted netlists at the ss corner, ties each side
 input to the level that lets the path through, and loads each output with the reported net
@@ -639,7 +650,7 @@ tests/test_critical_path.py runs it on the block that ``make block`` has just bu
 stage's delay differs from the report by more than 10% or the whole path by more than 5%.
 
 The table below gives the comparison on the path from level[3] rising to parity rising through 15
-cells, whose slack is 0.5897 ns, as printed by the module.
+cells, whose slack is 0.5869 ns, as the module printed it on the block of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -654,57 +665,57 @@ cells, whose slack is 0.5897 ns, as printed by the module.
    * - input4
      - shade33_buf_1
      - rise
-     - 0.2168
-     - 0.2133
-     - -1.6%
+     - 0.2190
+     - 0.2159
+     - -1.4%
    * - place42
      - shade33_buf_1
      - rise
-     - 0.3166
-     - 0.3209
-     - +1.3%
+     - 0.3205
+     - 0.3250
+     - +1.4%
    * - _417_
      - shade33_inv_1
      - fall
-     - 0.1630
-     - 0.1677
-     - +2.9%
+     - 0.1641
+     - 0.1685
+     - +2.7%
    * - _250_
      - shade33_nand2_1
      - rise
-     - 0.1282
-     - 0.1303
-     - +1.6%
+     - 0.1286
+     - 0.1305
+     - +1.4%
    * - _251_
      - shade33_nand2_1
      - fall
-     - 0.1788
-     - 0.1767
-     - -1.2%
+     - 0.1757
+     - 0.1735
+     - -1.3%
    * - _255_
      - shade33_inv_1
      - rise
-     - 0.1179
-     - 0.1159
-     - -1.7%
+     - 0.1167
+     - 0.1149
+     - -1.6%
    * - _256_
      - shade33_nand2_1
      - fall
-     - 0.1093
-     - 0.1083
-     - -0.9%
+     - 0.1091
+     - 0.1082
+     - -0.8%
    * - _257_
      - shade33_nand2_1
      - rise
-     - 0.2096
+     - 0.2094
      - 0.2195
-     - +4.7%
+     - +4.8%
    * - _258_
      - shade33_inv_1
      - fall
-     - 0.1417
+     - 0.1416
      - 0.1424
-     - +0.5%
+     - +0.6%
    * - _269_
      - shade33_nand2_1
      - rise
@@ -720,9 +731,9 @@ cells, whose slack is 0.5897 ns, as printed by the module.
    * - _279_
      - shade33_nand2_1
      - rise
-     - 0.1059
+     - 0.1060
      - 0.1069
-     - +1.0%
+     - +0.9%
    * - _284_
      - shade33_nand2_1
      - fall
@@ -744,13 +755,13 @@ cells, whose slack is 0.5897 ns, as printed by the module.
    * - Path
      -
      -
-     - 2.3402
-     - 2.3489
+     - 2.3431
+     - 2.3524
      - +0.4%
 
-The reported delay of a stage includes the wire delay of its input net, at most 1.4 ps on this path.
-The ngspice chain is 0.4% slower over the whole path, so the path's setup slack of 0.590 ns at the slow
-corner would be 0.581 ns by this simulation. The latch paths are not simulated again.
+The reported delay of a stage includes the wire delay of its input net. The ngspice chain is 0.4%
+slower over the whole path, so the path's setup slack of 0.587 ns at the slow corner would be 0.578 ns
+by this simulation. The latch paths are not simulated again.
 
 
 7. Hierarchical block droop_monitor
@@ -826,7 +837,7 @@ that it prints all on low_count, and none with 10.0 ns, so the SDC states 10.0 n
 7.1 Results
 -----------
 
-The results below come from the run of ``make check`` that .ci/run made at commit 53d0da9 on a clean
+The results below come from the run of ``make check`` that .ci/run made at commit 84624cc on a clean
 clone on 2 cores (taskset -c 0,1, NUM_CORES = 2). They are given in the table below.
 
 .. list-table::
@@ -839,30 +850,30 @@ clone on 2 cores (taskset -c 0,1, NUM_CORES = 2). They are given in the table be
      - 21 (16 of droop, 1 of low and 4 of low_count), built as 42 latches and 21 clock inverters, one
        inverter to each register in the routed netlist
    * - Cells other than fill
-     - 989, of which 5 clock buffers and 164 buffers from timing repair
+     - 1042, of which 5 clock buffers and 217 buffers from timing repair
    * - Cell area and utilisation of the core
-     - 10744 um2, 69%
+     - 11332 um2, 73%
    * - Routed wire length
-     - 12526 um, with 4299 vias and no violation left by the detailed router or the antenna check
+     - 13460 um, with 4528 vias and no violation left by the detailed router or the antenna check
    * - Worst static IR drop, VDD and VSS
-     - 0.89 mV and 0.39 mV
+     - 0.41 mV and 0.41 mV
    * - ABC runs in the synthesis log
      - 9, each clean, with 9 of 9 equivalence checks proved and at most 2 boxes in a run
    * - Least margin with borrow, slow and fast corner
-     - 1.9833 ns at the master of low_count[0], and 5.2046 ns at the master of low_count[1]
+     - 1.7286 ns at the master of low_count[0], and 5.0598 ns at the same master
    * - Least period at the slow corner
-     - 7.5244 ns against the stated 10.0 ns
+     - 7.8406 ns against the stated 10.0 ns
    * - Worst hold slack, slow and fast corner
-     - 0.0268 ns at the master of droop[1], and 0.1053 ns at the master of droop[13], with each of the
-       42 latches among the 63 hold endpoints
+     - 0.0950 ns and 0.1416 ns, both at the master of droop[13], with each of the 42 latches among the
+       63 hold endpoints
    * - Clock tree at the slow corner
-     - Insertion delay 1.3102 to 1.5303 ns at the slaves and 1.5081 to 1.7535 ns at the masters for
+     - Insertion delay 1.1802 to 1.4838 ns at the slaves and 1.3412 to 1.7300 ns at the masters for
        clock rising, five shade33_buf_1
    * - Gate-level simulation
      - 19,996 samples compared and no mismatch. The reference's outputs changed in 9998 samples on
        droop, 5025 on low and 2438 on low_count.
    * - Flow time, 2 cores
-     - 24 s by the flow's own count of its steps, against 11 s for island_ctrl
+     - 43 s by the flow's own count of its steps, against 22 s for island_ctrl
 
 Sign-off judges island_ctrl alone, so the kit's DRC and LVS of the routed check were not run on
 droop_monitor. The flow's own detailed routing and antenna checks are the only layout checks it has.

@@ -151,9 +151,9 @@ transitions up to 0.1 ns.
 ----------------------
 
 The setup, hold and pulse-width tables run over the transitions given below. They start at the
-smallest transition of the delay tables, because the register's inverter drives its master's GATE
-in 0.05 to 0.09 ns from a clock edge of 0.1 ns, and OpenSTA would otherwise extrapolate below 0.1 ns. The Verilog writer reads their
-entries at 0.1 ns on both axes.
+smallest transition of the delay tables, because the register's inverter drives its master's GATE in
+0.05 to 0.09 ns from a clock edge of 0.1 ns, and OpenSTA would otherwise extrapolate below 0.1 ns. The
+Verilog writer reads their entries at 0.1 ns on both axes.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,8 @@ below, where r_D and r_G are the full ramps of D and GATE, the transition divide
      - r_G / 8, a pulse whose level stops at one eighth of VDD
      - r_G + 1 ns, a full pulse with a top 1 ns long
 
-After 12 steps the interval is 1/4096 of the bounds, 0.50 ps at 0.02 ns and 0.57 ps at 0.1 ns on both axes and 2.5 ps at
+After 12 steps the interval is 1/4096 of the bounds, 0.50 ps at 0.02 ns and 0.57 ps at 0.1 ns on both
+axes and 2.5 ps at
 2.5 ns. The stated value is the upper end of the last interval, which is the least value seen to pass,
 rounded up to the six digits that the Liberty prints.
 
@@ -324,10 +325,10 @@ measured with GATE high and with GATE low on either stored value, and GATE with 
 either stored value. While GATE is high, D drives the storage node, the forward inverter and the
 keeper's gate capacitance between the storage nodes, and while GATE is low it drives the closed
 transmission gate only. With GATE high most of D's charge flows through the transmission gate after
-D's midpoint. GATE's own charge depends on D, because the pass transistors' channels form or not.
+D's midpoint. GATE's own charge depends on D, which sets whether the pass transistors' channels form.
 
 The figures of the latch are given in the table below, in fF, from the Liberty files that ``make lib``
-wrote at the commit that brought the capacitance ranges. The least of D is taken with GATE low, and the
+wrote at commit 84624cc. The least of D is taken with GATE low, and the
 least of GATE on its falling edge with D high.
 
 .. list-table::
@@ -375,8 +376,8 @@ converged on that balance and drew 0.69 mW.
 
 The figures below come from one run of ``python -m shade.characterise --netlists build/extracted
 --jobs 4 shade33_dlat_1`` at commit d26bfa5 on the extracted netlist. ``make lib`` gives the same
-entries at 0.1 ns. Delays are at an input transition of 0.1 ns and a load of 10 fF, and constraints at 0.1 ns on
-both axes.
+entries at 0.1 ns. Delays are at an input transition of 0.1 ns and a load of 10 fF, and constraints at
+0.1 ns on both axes.
 
 .. list-table::
    :header-rows: 1
@@ -467,11 +468,11 @@ and ff. In the run at 2 workers the cheap steps took 52% of the searches' CPU ti
 and the check 18%, by the table of processes that each search writes into its search.txt. These runs
 had tables of three transitions a side.
 
-The tables of four transitions a side have 72 runs a search step against 42. Run again at the commit
-that brought them, with 4 workers, the latch took 3.55 CPU minutes in its searches and 5.30 in all at
+The tables of four transitions a side have 72 runs a search step against 42. Run again on the code of
+commit 84624cc with 4 workers, the latch took 3.55 CPU minutes in its searches and 5.30 in all at
 three corners. The whole library, eight cells at three corners, took 5.69 CPU minutes in ``make lib``
-on 8 workers, 3.51 of them in the searches, against 3.66 and 1.71 with three transitions a side in the
-same session on this machine.
+on 8 workers, 3.51 of them in the searches, against 3.66 and 1.71 with three transitions a side in a
+run just before on this machine.
 
 While it runs, the characteriser prints a progress line as the last task of each cell at each corner
 ends. The line gives the tasks ended of the total, the ngspice CPU minutes of the ended tasks and the

@@ -416,8 +416,8 @@ table below. Findings E3 and E5 belong to the datasheets and E2 and E4 to the mi
        negative hold slack or on a latch without a hold path (doc/block.rst, sections 2.1 and 3.3).
      - droop_monitor through the flow in CI with hierarchical synthesis, checked by
        ``python -m shade.block.synthesis`` and ``python -m shade.block.hold``, with 9 clean ABC runs
-       and a worst hold slack of 0.0268 ns over its 42 latches in the run of ``make check`` at
-       commit 53d0da9 (doc/block.rst, section 7.1); tests/test_synthesis.py, test_copied_abort_fails;
+       and a worst hold slack of 0.0950 ns over its 42 latches in the run of ``make check`` at
+       commit 84624cc (doc/block.rst, section 7.1); tests/test_synthesis.py, test_copied_abort_fails;
        tests/test_hold.py.
 
 

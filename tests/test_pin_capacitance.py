@@ -27,33 +27,27 @@ vvdd vdd 0 3.3
 vvss vss 0 0
 """
 
-# D rises with GATE closed on a stored 0, which is D's lightest state.
-CHARGE_D = """vgate gate 0 pwl(0 3.3 1n 3.3 1.1667n 0)
-vd d 0 pwl(0 0 3n 0 {stop}n 3.3)
+# The measured source's edge starts at 3 ns, and its charge is integrated
+# up to the edge's midpoint.
+CHARGE = """vgate gate 0 {gate}
+vd d 0 {data}
 xlatch q d gate vdd vss shade33_dlat_1
 cq q 0 1f
 .control
 tran 0.001n 4n 0 0.005n
-meas tran charge integ i(vd) from=3n to={middle}n
+meas tran charge integ i({source}) from=3n to={middle}n
 print charge
 quit
 .endc
 .end
 """
 
+# D rises with GATE closed on a stored 0, which is D's lightest state, and
 # GATE falls with D high, its lightest state for a falling edge.
-CHARGE_GATE = """vgate gate 0 pwl(0 3.3 3n 3.3 {stop}n 0)
-vd d 0 3.3
-xlatch q d gate vdd vss shade33_dlat_1
-cq q 0 1f
-.control
-tran 0.001n 4n 0 0.005n
-meas tran charge integ i(vgate) from=3n to={middle}n
-print charge
-quit
-.endc
-.end
-"""
+EDGES = {
+    "D":    {"gate": "pwl(0 3.3 1n 3.3 1.1667n 0)", "data": "pwl(0 0 3n 0 {stop}n 3.3)", "source": "vd"},
+    "GATE": {"gate": "pwl(0 3.3 3n 3.3 {stop}n 0)", "data": "3.3", "source": "vgate"},
+}
 
 # An inverter from a 0.1 ns ramp into GATE, or into a lumped capacitor.
 DRIVEN = """vin in 0 pwl(0 0 3n 0 3.1667n 3.3)
@@ -89,10 +83,11 @@ def netlists():
 
 # ---------------------------------------------------------------- charge to the midpoint
 
-@pytest.mark.parametrize("pin, edge, body, source", [("D", "rise", CHARGE_D, "vd"),
-                                                     ("GATE", "fall", CHARGE_GATE, "vgate")])
-def test_least_capacitance_is_the_charge_to_the_midpoint(tmp_path, pin, edge, body, source):
-    charge = hand_run(tmp_path, f"{pin} charge", body.format(stop=3 + RAMP_NS, middle=3 + RAMP_NS / 2), "charge")
+@pytest.mark.parametrize("pin, edge", [("D", "rise"), ("GATE", "fall")])
+def test_least_capacitance_is_the_charge_to_the_midpoint(tmp_path, pin, edge):
+    stop = 3 + RAMP_NS
+    drives = {name: text.format(stop=stop) for name, text in EDGES[pin].items()}
+    charge = hand_run(tmp_path, f"{pin} charge", CHARGE.format(middle=3 + RAMP_NS / 2, **drives), "charge")
     hand = abs(charge) / (VDD / 2) * 1e12
     assert least(pin, edge) == pytest.approx(hand, rel=0.02)
 

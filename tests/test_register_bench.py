@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -339,6 +341,28 @@ def test_transistor_verdicts_agree_with_a_hand_deck(tmp_path, monkeypatch):
     assert verdicts == [[True], [False]]
     assert hand_q(tmp_path / "at", hold) < 0.01 * VDD
     assert hand_q(tmp_path / "short", hold - 0.01) > 0.99 * VDD
+
+
+# ---------------------------------------------------------------- planted fault
+
+PLANTED = ROOT / "tests" / "faults" / "drop_data_capacitance_range.patch"
+
+
+def bench_figures(liberty, work, capsys):
+    assert register_bench.main(["--corner", "tt", "--liberty", str(liberty), "--work", str(work)]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+# The register with buf_1 drivers at tt, holding D rising: the committed
+# Liberty passes it, and with D's capacitance range removed it must fail.
+def test_planted_data_pin_without_its_range_is_caught(tmp_path, monkeypatch, capsys):
+    shutil.copytree(ROOT / "lib", tmp_path / "lib")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(PLANTED)], cwd=tmp_path, check=True)
+    monkeypatch.setattr(register_bench, "CASES", [case("register_buffered", "hold", True)])
+    assert bench_figures(TYPICAL, tmp_path / "committed", capsys)["optimistic_cases"] == "0"
+    planted = bench_figures(tmp_path / "lib" / TYPICAL.name, tmp_path / "planted", capsys)
+    assert planted["optimistic_cases"] == "1"
+    assert float(planted["least_spare_ps"]) < 0
 
 
 # ---------------------------------------------------------------- command

@@ -33,7 +33,7 @@ SLEW_NS     = 0.1       # every source edge, 20% to 80%
 LOAD_PF     = 0.01      # on Q
 EDGE_NS     = 5.0       # source midpoint of the clock edge under test
 PRIMED_NS   = 4.0       # Q holds the old value here, before any D edge
-REACH_NS    = 0.9       # no D edge may come nearer to PRIMED_NS or the first clock edges
+REACH_NS    = 0.9       # D moves at most this far from EDGE_NS, so after PRIMED_NS
 OBSERVE_NS  = 3.0       # run time after the clock edge under test
 STEADY_NS   = 0.5       # Q must sit on one rail over this stretch before the end
 SPAN_NS     = 0.256     # each search runs this far either side of OpenSTA's value
@@ -157,7 +157,7 @@ PROBES = ["v(clock_source)", "v(data_source)", "v(q)"]
 
 def bench_deck(corner, netlists, cells, case, values):
     """One case at several values in one ngspice process; run N writes run_N.txt."""
-    lines = [deck.header(f"{case}", corner, netlists[LATCH])]
+    lines = [deck.header(str(case), corner, netlists[LATCH])]
     lines += [f".include {Path(netlists[name]).resolve()}" for name in NETLIST_CELLS if name != LATCH]
     lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     lines += circuit_lines(case, cells)
