@@ -13,6 +13,7 @@ import pytest
 from shade import liberty_reader, logic
 from shade.block import register, register_bench
 from shade.block.critical_path import PathError
+from shade.block.register import RegisterError
 from shade.block.register_bench import CASES, CIRCUITS, BenchError, Found, search
 from shade.characterise import deck, run
 from shade.characterise.measure import MeasureError
@@ -272,15 +273,18 @@ def test_clock_buffer_moves_the_register_by_the_buffer_delay(accepted):
 
 
 def test_setup_report_without_one_latch_path_fails():
-    with pytest.raises((BenchError, PathError)):
-        register_bench.setup_of(circuit("register"), "Startpoint: garbled\n")
-    with pytest.raises(BenchError, match="no single latch path"):
-        register_bench.setup_of(circuit("register"), (ROOT / "tests/cases/register/max_rise.rpt").read_text() * 2)
+    with pytest.raises((RegisterError, PathError)):
+        register.setup_of("Startpoint: garbled\n", circuit("register").closing_ns, circuit("register").arrival_ns)
+    with pytest.raises(RegisterError, match="no single latch path"):
+        register.setup_of((ROOT / "tests/cases/register/max_rise.rpt").read_text() * 2, 5.0, 4.0)
 
 
-def test_hold_report_without_one_path_fails():
-    with pytest.raises(BenchError, match="no single path"):
-        register_bench.hold_of(circuit("register"), (ROOT / "tests/cases/register/min_rise.rpt").read_text() * 2)
+# The latch alone closes at half the period, with data 4 ns after the clock
+# rises, so the same report gives a setup 5 ns less than the register's.
+def test_setup_takes_the_circuits_closing_edge_and_arrival():
+    text = (ROOT / "tests/cases/register/max_rise.rpt").read_text()
+    latch = circuit("latch")
+    assert register.setup_of(text, latch.closing_ns, latch.arrival_ns) == pytest.approx(register.setup_of(text))
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -370,6 +374,10 @@ def test_planted_data_pin_without_its_range_is_caught(tmp_path, monkeypatch, cap
 def test_command_without_signoff_or_a_corner_fails(capsys):
     assert register_bench.main([], environment={}) == 1
     assert "signoff did not set SIGNOFF_NETLIST" in capsys.readouterr().err
+    environment = {name: "x" for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                                          "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
+    assert register_bench.main([], environment=environment) == 1
+    assert "unreadable supply or temperature" in capsys.readouterr().err
 
 
 def test_command_with_a_missing_netlist_fails(tmp_path, capsys):

@@ -79,11 +79,12 @@ def script(liberty, verilog, reports):
 
 # ---------------------------------------------------------------- figures
 
-def setup_of(text):
+def setup_of(text, closing_ns=PERIOD_NS, arrival_ns=ARRIVAL_NS):
+    """The closing edge less the data's arrival and the borrow that is left."""
     found = margins(text)
     if len(found) != 1 or found[0].max_borrow_ns is None:
         raise RegisterError("the setup report holds no single latch path")
-    return PERIOD_NS - ARRIVAL_NS - found[0].margin_ns
+    return closing_ns - arrival_ns - found[0].margin_ns
 
 
 def hold_of(text):

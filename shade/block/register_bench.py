@@ -13,14 +13,17 @@ from pathlib import Path
 import numpy as np
 
 from shade import logic
-from shade.block.critical_path import PathError, read_paths
-from shade.block.margin import margins
+from shade.block import register
+from shade.block.critical_path import PathError
+from shade.block.register import RegisterError
 from shade.characterise import conditions, deck, grid
 from shade.characterise.deck import Corner, DeckError
 from shade.characterise.latch import Edge, check_drive, corners, pwl
 from shade.characterise.measure import MeasureError, read_waveforms
 from shade.characterise.run import RunError, Task, run_all
 from shade.logic import LogicError
+from shade.study.bench import signoff_corner
+from shade.study.runner import StudyError
 
 LATCH  = "shade33_dlat_1"
 BUFFER = "shade33_buf_1"
@@ -314,20 +317,6 @@ def sta_script(circuit, liberty, netlist, kind, reports):
     ])
 
 
-def setup_of(circuit, text):
-    found = margins(text)
-    if len(found) != 1 or found[0].max_borrow_ns is None:
-        raise BenchError(f"{circuit.name}: the setup report holds no single latch path")
-    return circuit.closing_ns - circuit.arrival_ns - found[0].margin_ns
-
-
-def hold_of(circuit, text):
-    found = read_paths(text)
-    if len(found) != 1:
-        raise BenchError(f"{circuit.name}: the hold report holds no single path")
-    return -found[0].slack_ns
-
-
 def sta_values(liberty, folder):
     """OpenSTA's least setup and hold at the sources, in the order of CASES."""
     if shutil.which("sta") is None:
@@ -354,8 +343,10 @@ def sta_values(liberty, folder):
             for edge, report in reports.items():
                 if not report.is_file():
                     raise BenchError(f"sta wrote no {report}")
-                figure = setup_of if kind == "setup" else hold_of
-                values[circuit, kind, edge == "rise"] = figure(circuit, report.read_text())
+                text = report.read_text()
+                values[circuit, kind, edge == "rise"] = (
+                    register.setup_of(text, circuit.closing_ns, circuit.arrival_ns) if kind == "setup"
+                    else register.hold_of(text))
     return [values[case.circuit, case.kind, case.rising] for case in CASES]
 
 
@@ -377,22 +368,6 @@ def figures(found):
 
 # ---------------------------------------------------------------- command
 
-def signoff_setting(environment):
-    """The corner, the latch's netlist and the run folder of a signoff bench run."""
-    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS",
-             "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in names if not environment.get(name)]
-    if missing:
-        raise BenchError(f"signoff did not set {', '.join(missing)}")
-    try:
-        vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
-    except ValueError as error:
-        raise BenchError(f"unreadable supply or temperature from signoff: {error}") from error
-    corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], vdd, temp, "",
-                    environment["SIGNOFF_HEADER"])
-    return corner, Path(environment["SIGNOFF_NETLIST"]), Path(environment["SIGNOFF_DIR"])
-
-
 def main(argv=None, environment=os.environ):
     parser = argparse.ArgumentParser(prog="python -m shade.block.register_bench")
     parser.add_argument("--corner", help="a corner of the specification; without it, signoff's run")
@@ -412,7 +387,7 @@ def main(argv=None, environment=os.environ):
             corner, folder = chosen[0], args.work / args.corner
             latch = args.netlists / f"{LATCH}.spice"
         else:
-            corner, latch, folder = signoff_setting(environment)
+            corner, latch, folder = signoff_corner(environment)
         if corner.name not in libraries:
             raise BenchError(f"{args.config} names no Liberty file for {corner.name}")
         netlists = {LATCH: latch, BUFFER: args.netlists / f"{BUFFER}.spice",
@@ -423,7 +398,7 @@ def main(argv=None, environment=os.environ):
         accepted = sta_values(args.liberty or libraries[corner.name], folder / "sta")
         transistors = Transistors(corner, netlists, folder / "ngspice", args.jobs)
         found = search(accepted, transistors.passes)
-    except (BenchError, PathError, MeasureError, RunError, DeckError, LogicError,
+    except (BenchError, RegisterError, StudyError, PathError, MeasureError, RunError, DeckError, LogicError,
             conditions.ConditionsError, OSError) as error:
         print(f"register_bench: {error}", file=sys.stderr)
         return 1
